@@ -1,0 +1,44 @@
+# dhow-column build and test targets
+
+CORNER ?= typical
+VDD ?= 3.3
+TEMP ?= 27
+CONFIG := signoff/dhow_column.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+CORNERS := typical slow fast
+
+.PHONY: bench test unit signoff pending budget model layout decim datasheet
+
+# Run the whole channel at one corner
+bench:
+	@mkdir -p build
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) \
+	  echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+	@echo "running the whole channel at $(CORNER), $(VDD) V, $(TEMP) C"
+	@signoff sim $(CONFIG) channel --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) > build/bench.log 2>&1 || \
+	  { cat build/bench.log; echo "error: the channel run failed" >&2; exit 1; }
+	@grep -E "^ *(density|error_pct|signed_error_pct|iavdd_ua) *=" build/bench.log || \
+	  { cat build/bench.log; echo "error: no density in the channel run" >&2; exit 1; }
+
+# Run the tests, then sign-off on every configuration
+test: unit signoff pending
+
+unit:
+	@echo "running the unit tests"
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "running signoff on $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# Parts not built yet
+budget model layout decim datasheet:
+	@echo "error: 'make $@' is not built yet; it is listed in signoff/pending" >&2
+	@exit 1

@@ -1,0 +1,300 @@
+* DAC phase timing and switch logic
+
+.param period=976.6n
+.param start=100n
+.param release={start+2.5*period}
+
+* Drive the clock through 1k
+Vclock clock_source 0 pulse(0 {vdd} {start} 2n 2n {period/2-2n} {period})
+Rclock clock_source clk 1k
+
+* Hold reset for two cycles and release it at a falling clock edge
+Vrst rst 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
+
+* Set the mid trim code
+Vtrim_high trim_high 0 {vdd}
+Vtrim_low trim_low 0 0
+
+* Supply the DAC logic on its own
+Vavdd_dac avdd_dac 0 {vdd}
+Vavdd avdd 0 {vdd}
+Vhalf half 0 {vdd/2}
+
+* Generate phases and switch drives
+Xdac clk bit rst trim_low trim_low trim_low trim_low trim_low trim_high strobe tcm tcmb tin tinb
++ bp0 bp1 bp2 bp3 bp4 bp5 bp6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 reset resetb avdd_dac 0 dhow_dac
+
+* Decide ones and zeros in pairs, changing inp during p2
+Vinp inp_source 0 pulse({1.3+10m} {1.3-10m} {start+0.25*period} 2n 2n {2*period-2n} {4*period})
+Vinn inn_source 0 1.3
+Rinp inp_source inp 10k
+Rinn inn_source inn 10k
+Xcomparator inp inn strobe bit bit_b avdd 0 dhow_comparator
+
+* Bias the integrator
+Xbias avdd 0 ibias dhow_bias
+
+* Hold vin and int at 1.3 V and the references through 100 ohm
+Vhold hold 0 1.3
+Rhold hold vin 10k
+Vvcm vcm_source 0 1.3
+Rvcm vcm_source vcm 100
+Vvref vref_source 0 1.2
+Rvref vref_source vref 100
+
+* Load the drivers with the integrator's switches
+Xintegrator vin vin out vcm vref avdd 0 ibias tcm tcmb tin tinb
++ bp0 bp1 bp2 bp3 bp4 bp5 bp6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 reset resetb dhow_integrator
+
+* Start the comparator latch with q low
+.ic v(Xcomparator.latch_q)=0 v(Xcomparator.latch_qb)={vdd}
+
+* Start the phase and strobe latches in p1
+.nodeset v(Xdac.p1)={vdd} v(Xdac.p1_start)={vdd} v(Xdac.p2)=0 v(Xdac.p2_start)=0
+.nodeset v(Xdac.strobe_q)={vdd} v(Xdac.strobe_qb)=0
+
+.control
+set num_threads=1
+save v(half) v(bit) v(strobe) v(tcm) v(tcmb) v(tin) v(tinb) v(reset) v(resetb)
++ v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4) v(bn5) v(bn6)
++ i(Vavdd_dac)
+tran 0.1n 11.83u 0 0.2n
+
+let period = 976.6n
+let start = 100n
+let first = 3
+let last = 11
+let half = v(half)[0]
+let failed = 0
+let errors = 0
+let gap_min = period
+let strobe_gap_min = period
+let strobe_reset_min = period
+
+* Mark each pair that would connect both sides at once
+let overlap_main = (v(bn0) gt half) * (v(bp0) gt half)
+let overlap_top = ((v(tcm) gt half) + (v(tcmb) lt half)) * ((v(tin) gt half) + (v(tinb) lt half))
+let overlap_trim = (v(bn1) gt half)*(v(bp1) gt half) + (v(bn2) gt half)*(v(bp2) gt half)
++ + (v(bn3) gt half)*(v(bp3) gt half) + (v(bn4) gt half)*(v(bp4) gt half)
++ + (v(bn5) gt half)*(v(bp5) gt half) + (v(bn6) gt half)*(v(bp6) gt half)
+let overlap_any = overlap_main + overlap_top + overlap_trim
+
+* Check every cycle after reset
+let k = first
+while k le last
+  let cycle_errors = 0
+  let t_rise = start + k*period
+  let t_fall = t_rise + period/2
+  let t_next = t_rise + period
+
+  * Time the p1 to p2 edge
+  let from = t_rise - period/4
+  let to = t_rise + period/4
+  let t_bn0_off = -1
+  let t_bp0_on = -1
+  let t_bn6_off = -1
+  let t_bp6_on = -1
+  let t_strobe_off = -1
+  let t_tcm_off = -1
+  let t_tcmb_off = -1
+  let t_tin_on = -1
+  let t_tinb_on = -1
+  meas tran t_bn0_off when v(bn0)=$&half fall=1 td=$&from
+  meas tran t_bp0_on when v(bp0)=$&half rise=1 td=$&from
+  meas tran t_bn6_off when v(bn6)=$&half fall=1 td=$&from
+  meas tran t_bp6_on when v(bp6)=$&half rise=1 td=$&from
+  meas tran t_strobe_off when v(strobe)=$&half fall=1 td=$&from
+  meas tran t_tcm_off when v(tcm)=$&half fall=1 td=$&from
+  meas tran t_tcmb_off when v(tcmb)=$&half rise=1 td=$&from
+  meas tran t_tin_on when v(tin)=$&half rise=1 td=$&from
+  meas tran t_tinb_on when v(tinb)=$&half fall=1 td=$&from
+  let missing = (t_bn0_off lt from) + (t_bn0_off gt to) + (t_bp0_on lt from) + (t_bp0_on gt to)
+  let missing = missing + (t_bn6_off lt from) + (t_bn6_off gt to) + (t_bp6_on lt from) + (t_bp6_on gt to)
+  let missing = missing + (t_strobe_off lt from) + (t_strobe_off gt to) + (t_tcm_off lt from) + (t_tcm_off gt to)
+  if missing gt 0
+    let failed = failed + 1
+    let cycle_errors = cycle_errors + 1
+  end
+  let gap_main_on = t_bp0_on - t_bn0_off
+  let gap_trim_on = t_bp6_on - t_bn6_off
+  let strobe_reset = t_bp0_on - t_strobe_off
+  let gap_top_on = period
+  let top_switches = (t_tin_on gt from) * (t_tin_on lt to)
+  if top_switches gt 0
+    let top_off = t_tcm_off
+    if t_tcmb_off gt top_off
+      let top_off = t_tcmb_off
+    end
+    let top_on = t_tin_on
+    if (t_tinb_on gt from) * (t_tinb_on lt top_on)
+      let top_on = t_tinb_on
+    end
+    let gap_top_on = top_on - top_off
+  end
+
+  * Time the p2 to p1 edge
+  let from = t_fall - period/4
+  let to = t_fall + period/4
+  let t_bp0_off = -1
+  let t_bn0_on = -1
+  let t_bp6_off = -1
+  let t_bn6_on = -1
+  let t_strobe_on = -1
+  let t_tin_off = -1
+  let t_tinb_off = -1
+  let t_tcm_on = -1
+  let t_tcmb_on = -1
+  meas tran t_bp0_off when v(bp0)=$&half fall=1 td=$&from
+  meas tran t_bn0_on when v(bn0)=$&half rise=1 td=$&from
+  meas tran t_bp6_off when v(bp6)=$&half fall=1 td=$&from
+  meas tran t_bn6_on when v(bn6)=$&half rise=1 td=$&from
+  meas tran t_strobe_on when v(strobe)=$&half rise=1 td=$&from
+  meas tran t_tin_off when v(tin)=$&half fall=1 td=$&from
+  meas tran t_tinb_off when v(tinb)=$&half rise=1 td=$&from
+  meas tran t_tcm_on when v(tcm)=$&half rise=1 td=$&from
+  meas tran t_tcmb_on when v(tcmb)=$&half fall=1 td=$&from
+  let missing = (t_bp0_off lt from) + (t_bp0_off gt to) + (t_bn0_on lt from) + (t_bn0_on gt to)
+  let missing = missing + (t_bp6_off lt from) + (t_bp6_off gt to) + (t_bn6_on lt from) + (t_bn6_on gt to)
+  let missing = missing + (t_strobe_on lt from) + (t_strobe_on gt to) + (t_tcm_on lt from) + (t_tcm_on gt to)
+  if missing gt 0
+    let failed = failed + 1
+    let cycle_errors = cycle_errors + 1
+  end
+  let gap_main_off = t_bn0_on - t_bp0_off
+  let gap_trim_off = t_bn6_on - t_bp6_off
+  let strobe_gap = t_strobe_on - t_bp0_off
+  let gap_top_off = period
+  if top_switches gt 0
+    let top_off = t_tin_off
+    if t_tinb_off gt top_off
+      let top_off = t_tinb_off
+    end
+    let top_on = t_tcm_on
+    if (t_tcmb_on gt from) * (t_tcmb_on lt top_on)
+      let top_on = t_tcmb_on
+    end
+    let gap_top_off = top_on - top_off
+  end
+
+  * Keep the smallest gaps
+  let cycle_gap = gap_main_on
+  if gap_main_off lt cycle_gap
+    let cycle_gap = gap_main_off
+  end
+  if gap_trim_on lt cycle_gap
+    let cycle_gap = gap_trim_on
+  end
+  if gap_trim_off lt cycle_gap
+    let cycle_gap = gap_trim_off
+  end
+  if gap_top_on lt cycle_gap
+    let cycle_gap = gap_top_on
+  end
+  if gap_top_off lt cycle_gap
+    let cycle_gap = gap_top_off
+  end
+  if cycle_gap lt gap_min
+    let gap_min = cycle_gap
+  end
+  if strobe_gap lt strobe_gap_min
+    let strobe_gap_min = strobe_gap
+  end
+  if strobe_reset lt strobe_reset_min
+    let strobe_reset_min = strobe_reset
+  end
+
+  * Look for any overlap over the whole cycle
+  let overlap = -1
+  meas tran overlap max overlap_any from=$&t_rise to=$&t_next
+  if overlap lt 0
+    let failed = failed + 1
+  end
+  if (overlap gt 0) + (cycle_gap le 0)
+    let cycle_errors = cycle_errors + 1
+  end
+
+  * Sample the switch states mid p2 and mid p1
+  let t_p2 = t_rise + period/4
+  let t_p1 = t_fall + period/4
+  let p2_bit = -1
+  let p2_tin = -1
+  let p2_tcm = -1
+  let p1_tin = -1
+  let p1_tcm = -1
+  meas tran p2_bit find v(bit) at=$&t_p2
+  meas tran p2_tin find v(tin) at=$&t_p2
+  meas tran p2_tcm find v(tcm) at=$&t_p2
+  meas tran p1_tin find v(tin) at=$&t_p1
+  meas tran p1_tcm find v(tcm) at=$&t_p1
+  if (p2_bit lt 0) + (p2_tin lt 0) + (p2_tcm lt 0) + (p1_tin lt 0) + (p1_tcm lt 0)
+    let failed = failed + 1
+  end
+  let bit_high = p2_bit gt half
+  let wrong = abs((p2_tin gt half) - bit_high) + abs((p2_tcm gt half) + bit_high - 1)
+  let wrong = wrong + (p1_tin gt half) + (p1_tcm lt half)
+  let wrong = wrong + (bit_high eq (top_switches lt 1))
+  if wrong gt 0
+    let cycle_errors = cycle_errors + 1
+  end
+
+  * Check the trim weights in both phases
+  let trim_wrong = 0
+  foreach weight 1 2 3 4 5 6
+    let enabled = 0
+    if $weight eq 6
+      let enabled = 1
+    end
+    let weight_bp_p2 = -1
+    let weight_bn_p2 = -1
+    let weight_bp_p1 = -1
+    let weight_bn_p1 = -1
+    meas tran weight_bp_p2 find v(bp$weight) at=$&t_p2
+    meas tran weight_bn_p2 find v(bn$weight) at=$&t_p2
+    meas tran weight_bp_p1 find v(bp$weight) at=$&t_p1
+    meas tran weight_bn_p1 find v(bn$weight) at=$&t_p1
+    if (weight_bp_p2 lt 0) + (weight_bn_p2 lt 0) + (weight_bp_p1 lt 0) + (weight_bn_p1 lt 0)
+      let failed = failed + 1
+    end
+    let trim_wrong = trim_wrong + abs((weight_bp_p2 gt half) - enabled) + abs((weight_bn_p2 gt half) + enabled - 1)
+    let trim_wrong = trim_wrong + (weight_bp_p1 gt half) + (weight_bn_p1 lt half)
+  end
+  if trim_wrong gt 0
+    let cycle_errors = cycle_errors + 1
+  end
+
+  if cycle_errors gt 0
+    let errors = errors + 1
+  end
+  let cycle_gap_ns = cycle_gap*1e9
+  let strobe_gap_ns = strobe_gap*1e9
+  let strobe_reset_ns = strobe_reset*1e9
+  echo "cycle $&k: bit $&bit_high, gap $&cycle_gap_ns ns, strobe after p2 $&strobe_gap_ns ns, strobe before p2 $&strobe_reset_ns ns, errors $&cycle_errors"
+  let k = k + 1
+end
+
+* Take the DAC's mean supply current over the counted cycles
+let t_from = start + first*period
+let t_to = start + (last + 1)*period
+let iavdd = 1
+meas tran iavdd avg i(Vavdd_dac) from=$&t_from to=$&t_to
+if iavdd gt 0
+  let failed = failed + 1
+end
+
+* Report only when every measure succeeded
+if failed eq 0
+  let nonoverlap_ns = gap_min*1e9
+  let strobe_gap_ns = strobe_gap_min*1e9
+  let strobe_reset_ns = strobe_reset_min*1e9
+  let iavdd_ua = -iavdd*1e6
+  echo "nonoverlap_ns = $&nonoverlap_ns"
+  echo "strobe_gap_ns = $&strobe_gap_ns"
+  echo "strobe_reset_ns = $&strobe_reset_ns"
+  echo "iavdd_ua = $&iavdd_ua"
+  echo "errors = $&errors"
+else
+  echo "$&failed measures failed; no figures reported"
+end
+.endc
+
+.end
