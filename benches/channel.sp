@@ -56,12 +56,17 @@ Csel0_l sel0_l 0 3f
 Csel1_l sel1_l 0 3f
 Crst_l rst_l 0 3f
 
-.include ../../../../../../spice/dhow_channel.spice
+.include ../spice/dhow_channel.spice
+
+* Start the phase, strobe and comparator latches in p1
+.nodeset v(xchannel.xdac.p1)={vdd} v(xchannel.xdac.p1_start)={vdd} v(xchannel.xdac.p2)=0 v(xchannel.xdac.p2_start)=0
+.nodeset v(xchannel.xdac.strobe_q)={vdd} v(xchannel.xdac.strobe_qb)=0
+.nodeset v(xchannel.xcomparator.latch_q)=0 v(xchannel.xcomparator.latch_qb)={vdd}
 
 .control
 set num_threads=1
 save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.bp0) v(xchannel.strobe)
-tran 1n 211.3u
+tran 20n 211.3u
 
 * Write the waveforms for the counting script
 let clk_l = v(clk_l)

@@ -74,10 +74,26 @@ let strobe_reset_min = period
 * Mark each pair that would connect both sides at once
 let overlap_main = (v(bn0) gt half) * (v(bp0) gt half)
 let overlap_top = ((v(tcm) gt half) + (v(tcmb) lt half)) * ((v(tin) gt half) + (v(tinb) lt half))
-let overlap_trim = (v(bn1) gt half)*(v(bp1) gt half) + (v(bn2) gt half)*(v(bp2) gt half)
-+ + (v(bn3) gt half)*(v(bp3) gt half) + (v(bn4) gt half)*(v(bp4) gt half)
-+ + (v(bn5) gt half)*(v(bp5) gt half) + (v(bn6) gt half)*(v(bp6) gt half)
+let overlap_trim = (v(bn1) gt half)*(v(bp1) gt half)
+foreach weight 2 3 4 5 6
+  let overlap_trim = overlap_trim + (v(bn$weight) gt half)*(v(bp$weight) gt half)
+end
 let overlap_any = overlap_main + overlap_top + overlap_trim
+
+* Check that reset holds while rst is high
+* A sampled voltage left at -999 marks a failed measure
+let t_held = start + period
+let held_reset = -999
+let held_resetb = -999
+meas tran held_reset find v(reset) at=$&t_held
+meas tran held_resetb find v(resetb) at=$&t_held
+if (held_reset lt -900) + (held_resetb lt -900)
+  let failed = failed + 1
+end
+if (held_reset lt half) + (held_resetb gt half)
+  echo "reset not held while rst is high"
+  let errors = errors + 1
+end
 
 * Check every cycle after reset
 let k = first
@@ -88,6 +104,7 @@ while k le last
   let t_next = t_rise + period
 
   * Time the p1 to p2 edge
+  * A time left at -1 falls outside the window and marks a failed measure
   let from = t_rise - period/4
   let to = t_rise + period/4
   let t_bn0_off = -1
@@ -121,12 +138,17 @@ while k le last
   let gap_top_on = period
   let top_switches = (t_tin_on gt from) * (t_tin_on lt to)
   if top_switches gt 0
+    let missing = (t_tcmb_off lt from) + (t_tcmb_off gt to) + (t_tinb_on lt from) + (t_tinb_on gt to)
+    if missing gt 0
+      let failed = failed + 1
+      let cycle_errors = cycle_errors + 1
+    end
     let top_off = t_tcm_off
     if t_tcmb_off gt top_off
       let top_off = t_tcmb_off
     end
     let top_on = t_tin_on
-    if (t_tinb_on gt from) * (t_tinb_on lt top_on)
+    if t_tinb_on lt top_on
       let top_on = t_tinb_on
     end
     let gap_top_on = top_on - top_off
@@ -165,12 +187,18 @@ while k le last
   let strobe_gap = t_strobe_on - t_bp0_off
   let gap_top_off = period
   if top_switches gt 0
+    let missing = (t_tin_off lt from) + (t_tin_off gt to) + (t_tinb_off lt from) + (t_tinb_off gt to)
+    let missing = missing + (t_tcmb_on lt from) + (t_tcmb_on gt to)
+    if missing gt 0
+      let failed = failed + 1
+      let cycle_errors = cycle_errors + 1
+    end
     let top_off = t_tin_off
     if t_tinb_off gt top_off
       let top_off = t_tinb_off
     end
     let top_on = t_tcm_on
-    if (t_tcmb_on gt from) * (t_tcmb_on lt top_on)
+    if t_tcmb_on lt top_on
       let top_on = t_tcmb_on
     end
     let gap_top_off = top_on - top_off
@@ -216,23 +244,28 @@ while k le last
   * Sample the switch states mid p2 and mid p1
   let t_p2 = t_rise + period/4
   let t_p1 = t_fall + period/4
-  let p2_bit = -1
-  let p2_tin = -1
-  let p2_tcm = -1
-  let p1_tin = -1
-  let p1_tcm = -1
+  let p2_bit = -999
+  let p2_tin = -999
+  let p2_tcm = -999
+  let p1_tin = -999
+  let p1_tcm = -999
+  let p2_reset = -999
+  let p2_resetb = -999
   meas tran p2_bit find v(bit) at=$&t_p2
   meas tran p2_tin find v(tin) at=$&t_p2
   meas tran p2_tcm find v(tcm) at=$&t_p2
   meas tran p1_tin find v(tin) at=$&t_p1
   meas tran p1_tcm find v(tcm) at=$&t_p1
-  if (p2_bit lt 0) + (p2_tin lt 0) + (p2_tcm lt 0) + (p1_tin lt 0) + (p1_tcm lt 0)
+  meas tran p2_reset find v(reset) at=$&t_p2
+  meas tran p2_resetb find v(resetb) at=$&t_p2
+  if (p2_bit lt -900) + (p2_tin lt -900) + (p2_tcm lt -900) + (p1_tin lt -900) + (p1_tcm lt -900) + (p2_reset lt -900) + (p2_resetb lt -900)
     let failed = failed + 1
   end
   let bit_high = p2_bit gt half
   let wrong = abs((p2_tin gt half) - bit_high) + abs((p2_tcm gt half) + bit_high - 1)
   let wrong = wrong + (p1_tin gt half) + (p1_tcm lt half)
   let wrong = wrong + (bit_high eq (top_switches lt 1))
+  let wrong = wrong + (p2_reset gt half) + (p2_resetb lt half)
   if wrong gt 0
     let cycle_errors = cycle_errors + 1
   end
@@ -244,15 +277,15 @@ while k le last
     if $weight eq 6
       let enabled = 1
     end
-    let weight_bp_p2 = -1
-    let weight_bn_p2 = -1
-    let weight_bp_p1 = -1
-    let weight_bn_p1 = -1
+    let weight_bp_p2 = -999
+    let weight_bn_p2 = -999
+    let weight_bp_p1 = -999
+    let weight_bn_p1 = -999
     meas tran weight_bp_p2 find v(bp$weight) at=$&t_p2
     meas tran weight_bn_p2 find v(bn$weight) at=$&t_p2
     meas tran weight_bp_p1 find v(bp$weight) at=$&t_p1
     meas tran weight_bn_p1 find v(bn$weight) at=$&t_p1
-    if (weight_bp_p2 lt 0) + (weight_bn_p2 lt 0) + (weight_bp_p1 lt 0) + (weight_bn_p1 lt 0)
+    if (weight_bp_p2 lt -900) + (weight_bn_p2 lt -900) + (weight_bp_p1 lt -900) + (weight_bn_p1 lt -900)
       let failed = failed + 1
     end
     let trim_wrong = trim_wrong + abs((weight_bp_p2 gt half) - enabled) + abs((weight_bn_p2 gt half) + enabled - 1)
@@ -282,6 +315,7 @@ if iavdd gt 0
 end
 
 * Report only when every measure succeeded
+* strobe_reset_ns is positive when the strobe falls before p2 reaches the switches
 if failed eq 0
   let nonoverlap_ns = gap_min*1e9
   let strobe_gap_ns = strobe_gap_min*1e9

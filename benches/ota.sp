@@ -2,7 +2,7 @@ Integrator loop gain in four switch states
 
 * Give the floating nodes a DC path
 * The chain nodes and, off reset, vin have only off switches to hold them; 1 Tohm
-* to ground lets the operating point solve and is 1% of Cint's admittance at 10 Hz.
+* to ground on every node lets the operating point solve (10 Tohm fails at fast).
 .option rshunt=1e12
 
 * Open the loop at the out to int join
@@ -72,9 +72,13 @@ save out_p1 int_p1 out_zero int_zero out_one int_one out_reset int_reset
 + i(vavdd_p1) i(vavdd_zero) i(vavdd_one) i(vavdd_reset)
 
 * Report the operating points
+* A failed operating point leaves the -1 marks in place
 op
-let iavdd_ua = 0
+let iavdd_ua = -1
 foreach state p1 zero one reset
+  let vout = -1
+  let vvin = -1
+  let iavdd_state = -1
   let vout = v(out_{$state})
   let vvin = v(x{$state}.vin)
   let iavdd_state = -i(vavdd_{$state})*1e6
@@ -96,20 +100,29 @@ foreach state p1 zero one reset
   let loop = -v(out_{$state})/v(int_{$state})
   let loop_db = db(loop)
   let loop_phase = cph(loop)*180/pi
+
+  * Measure the gain, the unity-gain frequency and the phase there
+  * A measure that finds nothing leaves its -1000 or -1 mark, read as a failure.
+  * The gain is read at 100 Hz: below some 10 Hz the shunt and the switches'
+  * leakage at vin rival Cint's admittance, and the OTA's own pole lies kHz up.
   let gain_state = -1000
   let unity_state = -1
   let phase_state = -1000
-  meas ac gain_state find loop_db at=10
+  meas ac gain_state find loop_db at=100
   meas ac unity_state when loop_db=0 fall=1
   if unity_state gt 0
     meas ac phase_state find loop_phase at=$&unity_state
   end
   let margin_state = 180 + phase_state
   let unity_mhz = unity_state/1e6
-  if (gain_state lt -999) | (unity_state lt 0) | (phase_state lt -999)
-    echo "state $state: a measure failed, its figures are set to fail"
+  if gain_state lt -999
+    echo "state $state: no gain at 100 Hz, gain set to fail"
     let failures = failures + 1
-    let gain_state = -1000
+  end
+  if (unity_state lt 0) | (phase_state lt -999)
+    echo "state $state: no unity-gain crossing, margin set to fail"
+    let failures = failures + 1
+    let unity_mhz = -1
     let margin_state = -1000
   end
   echo "gain_db_$state = $&gain_state"

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dhow.density import (FULL_SCALE, MeasureError, column, count_density, counted_cycles, falling_edges, load_waveforms,
+from dhow.density import (COUNT, FULL_SCALE, MeasureError, column, count_density, counted_cycles, falling_edges, load_waveforms,
                           nearest_edges, residue_corrected_density, residues, rising_edges, time_average, window)
 
 SCALES = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -58,7 +58,7 @@ def corrected(arguments, path):
     """(waves, cycles, residues, corrected density, step) of one waveform file."""
     report(arguments.bench, f"reading {path}")
     waves = load_waveforms(path)
-    cycles = counted_cycles(waves, rail(arguments.vddl, "SIGNOFF_VDDL"))
+    cycles = counted_cycles(waves, rail(arguments.vddl, "SIGNOFF_VDDL"), count=arguments.count)
     report(arguments.bench, f"counting {len(cycles.bits)} cycles from {cycles.start * 1e6:.4f} us to {cycles.end * 1e6:.4f} us")
     s = residues(waves, cycles)
     density, step = residue_corrected_density(s, cycles.bits, arguments.step)
@@ -138,6 +138,7 @@ def parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="run folder holding the waveform files (default: $SIGNOFF_DIR)")
     common.add_argument("--vddl", type=float, help="logic rail in volts for clk_l and bit_l (default: $SIGNOFF_VDDL, else the largest clk_l)")
+    common.add_argument("--count", type=int, default=COUNT, help="counted cycles after the 16-cycle settle (default: 200)")
     common.add_argument("--step", type=float, help="out step of one packet in volts, for a window of only ones or only zeros (default: fitted)")
     single = argparse.ArgumentParser(add_help=False, parents=[common])
     single.add_argument("--photocurrent", type=current, required=True, help="DC photocurrent, e.g. 50n, 0.5u, 5e-8")

@@ -21,20 +21,30 @@ XMp2_start_pb p2_start p1 p2_start_mid avdd sg13_hv_pmos w=2u l=0.45u
 XMp2_start_na p2_start clock_b vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMp2_start_nb p2_start p1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* Delay p1 with a weak inverter into a MIM load
-* The slow edge sets the non-overlap gap, about 10 ns at the fast corner
-XMp1_slow_p p1_slow p1_start avdd avdd sg13_hv_pmos w=0.5u l=4u
-XMp1_slow_n p1_slow p1_start vss vss sg13_hv_nmos w=0.5u l=4u
-XCp1_slow p1_slow vss cap_cmim w=4u l=4u
-XMp1_p p1 p1_slow avdd avdd sg13_hv_pmos w=2u l=0.45u
-XMp1_n p1 p1_slow vss vss sg13_hv_nmos w=1u l=0.45u
+* Delay p1 through two weak inverters into MIM loads
+* Each 6 um long inverter charges 13.5 fF; the pair holds the gap near 12 ns at every corner
+XMp1_first_p p1_first p1_start avdd avdd sg13_hv_pmos w=0.5u l=6u
+XMp1_first_n p1_first p1_start vss vss sg13_hv_nmos w=0.5u l=6u
+XCp1_first p1_first vss cap_cmim w=3u l=3u
+XMp1_second_p p1_second p1_first avdd avdd sg13_hv_pmos w=0.5u l=6u
+XMp1_second_n p1_second p1_first vss vss sg13_hv_nmos w=0.5u l=6u
+XCp1_second p1_second vss cap_cmim w=3u l=3u
+XMp1_sharp_p p1_sharp p1_second avdd avdd sg13_hv_pmos w=1u l=0.45u
+XMp1_sharp_n p1_sharp p1_second vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMp1_p p1 p1_sharp avdd avdd sg13_hv_pmos w=2u l=0.45u
+XMp1_n p1 p1_sharp vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Delay p2 the same way
-XMp2_slow_p p2_slow p2_start avdd avdd sg13_hv_pmos w=0.5u l=4u
-XMp2_slow_n p2_slow p2_start vss vss sg13_hv_nmos w=0.5u l=4u
-XCp2_slow p2_slow vss cap_cmim w=4u l=4u
-XMp2_p p2 p2_slow avdd avdd sg13_hv_pmos w=2u l=0.45u
-XMp2_n p2 p2_slow vss vss sg13_hv_nmos w=1u l=0.45u
+XMp2_first_p p2_first p2_start avdd avdd sg13_hv_pmos w=0.5u l=6u
+XMp2_first_n p2_first p2_start vss vss sg13_hv_nmos w=0.5u l=6u
+XCp2_first p2_first vss cap_cmim w=3u l=3u
+XMp2_second_p p2_second p2_first avdd avdd sg13_hv_pmos w=0.5u l=6u
+XMp2_second_n p2_second p2_first vss vss sg13_hv_nmos w=0.5u l=6u
+XCp2_second p2_second vss cap_cmim w=3u l=3u
+XMp2_sharp_p p2_sharp p2_second avdd avdd sg13_hv_pmos w=1u l=0.45u
+XMp2_sharp_n p2_sharp p2_second vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMp2_p p2 p2_sharp avdd avdd sg13_hv_pmos w=2u l=0.45u
+XMp2_n p2 p2_sharp vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Set the strobe latch with p1 and clear it as p2 starts
 * Clearing from p2_start resets the comparator inside the gap, before p2 reaches the switches
@@ -102,7 +112,6 @@ XMreset_p reset resetb avdd avdd sg13_hv_pmos w=2u l=0.45u
 XMreset_n reset resetb vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Add estimated wire loads, removed once drawn
-Cw_strobe strobe vss 3f
 Cw_tcm tcm vss 5f
 Cw_tcmb tcmb vss 5f
 Cw_tin tin vss 5f

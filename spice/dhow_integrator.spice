@@ -24,24 +24,29 @@ XMcascode_out out ncascode fold_out vss sg13_hv_nmos w=4u l=1u
 XMcascode_mirror mirror ncascode fold_mirror vss sg13_hv_nmos w=4u l=1u
 
 * Mirror the load with a low-voltage cascode
-XMload_mirror load_mirror mirror avdd avdd sg13_hv_pmos w=10u l=1u
-XMload_out load_out mirror avdd avdd sg13_hv_pmos w=10u l=1u
-XMloadcascode_mirror mirror pcascode load_mirror avdd sg13_hv_pmos w=10u l=1u
-XMloadcascode_out out pcascode load_out avdd sg13_hv_pmos w=10u l=1u
+* Small gates keep the mirror node's pole far above the 40 MHz unity-gain frequency
+XMload_mirror load_mirror mirror avdd avdd sg13_hv_pmos w=2u l=0.5u
+XMload_out load_out mirror avdd avdd sg13_hv_pmos w=2u l=0.5u
+XMloadcascode_mirror mirror pcascode load_mirror avdd sg13_hv_pmos w=4u l=0.5u
+XMloadcascode_out out pcascode load_out avdd sg13_hv_pmos w=4u l=0.5u
+
+* Compensate at the output
+* 8.89 um square, 120 fF; it sets the dominant pole for about 70 degrees of margin
+XCcompensation out vss cap_cmim w=8.89u l=8.89u
 
 * Bias the sinks
 XMbias_n_source nbias ibias avdd avdd sg13_hv_pmos w=2u l=4u
 XMbias_n nbias nbias vss vss sg13_hv_nmos w=2u l=4u
 
 * Bias the NMOS cascodes
-* The narrow diode sets the sinks' Vds near 0.3 V
+* The long diode sets the sinks' Vds near 0.4 V, well clear of their saturation edge
 XMbias_ncascode_source ncascode ibias avdd avdd sg13_hv_pmos w=2u l=4u
-XMbias_ncascode ncascode ncascode vss vss sg13_hv_nmos w=0.5u l=4u
+XMbias_ncascode ncascode ncascode vss vss sg13_hv_nmos w=0.5u l=8u
 
 * Bias the PMOS cascodes
-* The narrow diode sets the load mirror's Vds near 0.25 V, for out up to 2.4 V at 3.0 V
+* The long diode sets the load mirror's Vds near 0.3 V at 3.0 V, for out up to 2.4 V there
 XMbias_pcascode_sink pcascode nbias vss vss sg13_hv_nmos w=2u l=4u
-XMbias_pcascode pcascode pcascode avdd avdd sg13_hv_pmos w=2u l=3u
+XMbias_pcascode pcascode pcascode avdd avdd sg13_hv_pmos w=1u l=5u
 
 * Integrate on Cint
 * 12.85 um square, 249.8 fF
