@@ -1,0 +1,11 @@
+Bench photodiode
+================
+
+The first channel run stopped at 33 us with "timestep too small" in the area diode of dantenna, the kit's n+/p-substrate
+junction, used as the bench photodiode (10 um square). Every looser tolerance that was tried stopped it sooner. The
+same diode also leaks into the selected channel: a DC run at 1.3 V of reverse bias reads 0.10 nA at 27 C and 0.56 nA at
+105 C, which the channel would count as photocurrent.
+
+The benches now use dpantenna, the kit's p+/n-well junction, with the same 10 um square, beside the current source.
+It leaks 3.9 pA at 27 C and 4.1 pA at 105 C on the same DC run, and its capacitance (about 83 fF) is close to that of
+the first choice.
