@@ -15,6 +15,11 @@ Rvref vref_source vref 100
 Vvcm vcm_source 0 1.3
 Rvcm vcm_source vcm 100
 
+* Decouple both at the pins
+* The packets' bottom-plate edges otherwise stall the timestep on a bare vref node
+XCvref vref 0 cap_cmim w=25u l=25u
+XCvcm vcm 0 cap_cmim w=25u l=25u
+
 * Drive the clock with 2 ns edges
 Vclk clk_source 0 pulse(0 {vdd} {start} 2n 2n {period/2-2n} {period})
 Rclk clk_source clk 1k
@@ -67,7 +72,8 @@ Crst_l rst_l 0 3f
 .control
 set num_threads=1
 save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.bp0) v(xchannel.strobe)
-tran 20n 211.3u
+* Cap the step at 5 ns, because longer steps stall the timestep at the photodiode
+tran 20n 211.3u 0 5n
 
 * Write the waveforms for the counting script
 let clk_l = v(clk_l)

@@ -15,6 +15,11 @@ Rvref vref_source vref 100
 Vvcm vcm_source 0 1.3
 Rvcm vcm_source vcm 100
 
+* Decouple both at the pins
+* The packets' bottom-plate edges otherwise stall the timestep on a bare vref node
+XCvref vref 0 cap_cmim w=25u l=25u
+XCvcm vcm 0 cap_cmim w=25u l=25u
+
 * Drive the clock with 2 ns edges
 Vclk clk_source 0 pulse(0 {vdd} {start} 2n 2n {period/2-2n} {period})
 Rclk clk_source clk 1k
@@ -71,13 +76,14 @@ set wr_vecnames
 save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.bp0) v(xchannel.strobe)
 
 * Run 16 + 32 cycles at each current
+* The step is capped at 5 ns, because longer steps stall the timestep at the photodiode
 foreach nanoamps 5 23 41 59 77 95
   let amps = $nanoamps * 1e-9
   alter ipd0 $&amps
   alter ipd1 $&amps
   alter ipd2 $&amps
   alter ipd3 $&amps
-  tran 20n 47.6u
+  tran 20n 47.6u 0 5n
   let clk_l = v(clk_l)
   let bit_l = v(bit_l)
   let out = v(xchannel.out)

@@ -103,10 +103,11 @@ Vtrim_high trim_high 0 {vdd}
 $trim_pins
 
 * Light the selected photodiode and its neighbours
-Xpd0 0 pd0 dantenna w=10u l=10u
-Xpd1 0 pd1 dantenna w=10u l=10u
-Xpd2 0 pd2 dantenna w=10u l=10u
-Xpd3 0 pd3 dantenna w=10u l=10u
+* dpantenna stands for the photodiode, because dantenna stalls the timestep and leaks 0.56 nA at 105 C
+Xpd0 0 pd0 dpantenna w=10u l=10u
+Xpd1 0 pd1 dpantenna w=10u l=10u
+Xpd2 0 pd2 dpantenna w=10u l=10u
+Xpd3 0 pd3 dpantenna w=10u l=10u
 Ipd0 pd0 0 {photocurrent}
 Ipd1 pd1 0 {photocurrent}
 Ipd2 pd2 0 {photocurrent}

@@ -9,3 +9,8 @@ same diode also leaks into the selected channel: a DC run at 1.3 V of reverse bi
 The benches now use dpantenna, the kit's p+/n-well junction, with the same 10 um square, beside the current source.
 It leaks 3.9 pA at 27 C and 4.1 pA at 105 C on the same DC run, and its capacitance (about 83 fF) is close to that of
 the first choice.
+
+With dpantenna the runs still stopped now and then with "timestep too small", at the photodiode's area diode, at a
+bare vref node or at the clock pin, in about one run in three. A 59 nA run that stopped at 12.96 us ran through once
+the step was capped at 5 ns (the print step alone had let it grow to 20 ns), and a mismatch run that stopped at vref
+ran through once vref and vcm were decoupled at the pins with 25 um square cap_cmim. The channel benches now do both.
