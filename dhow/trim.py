@@ -86,6 +86,11 @@ Rvref vref_source vref 100
 Vvcm vcm_source 0 1.3
 Rvcm vcm_source vcm 100
 
+* Decouple both at the pins
+* The packets' bottom-plate edges otherwise stall the timestep on a bare vref node
+XCvref vref 0 cap_cmim w=25u l=25u
+XCvcm vcm 0 cap_cmim w=25u l=25u
+
 * Drive the clock with 2 ns edges
 Vclk clk_source 0 pulse(0 {vdd} {start} 2n 2n {period/2-2n} {period})
 Rclk clk_source clk 1k
@@ -133,7 +138,8 @@ $cells
 .control
 set num_threads=1
 save v(clk_l) v(bit_l) v(xchannel.out) v(vcm)
-tran 20n $stop
+* Cap the step at 5 ns, because longer steps stall the timestep at the photodiode
+tran 20n $stop 0 5n
 
 * Write the waveforms
 let clk_l = v(clk_l)
