@@ -59,7 +59,8 @@ TRIM_STEP = 0.822e-15
 MID_CODE = 32
 TOP_CODE = 63
 TRIM_BITS = 6
-SEARCH_RUNS = 3
+SEARCH_RUNS = 4
+OVERLOAD_STEP = 16
 
 TRIM_CURRENT = 90e-9
 LOW_CURRENT = 10e-9
@@ -199,6 +200,10 @@ def search(measure, target, runs=SEARCH_RUNS):
     The first run is at the mid code; a second checks the code it points to,
     unless that is the mid code. If that is more than half a code off, one code
     further that way is tried too, and the one nearer target is kept.
+
+    measure(code) gives None when the loop is overloaded (only ones, so the
+    packet is too small to measure); the search then starts OVERLOAD_STEP codes
+    higher.
     """
     densities = {}
 
@@ -209,7 +214,12 @@ def search(measure, target, runs=SEARCH_RUNS):
             densities[code] = measure(code)
         return densities[code]
 
-    code = wanted_code(MID_CODE, density(MID_CODE), target)
+    start = MID_CODE
+    while density(start) is None:
+        if start == TOP_CODE:
+            raise TrimError(f"the channel gives only ones at every code up to {TOP_CODE}")
+        start = min(TOP_CODE, start + OVERLOAD_STEP)
+    code = wanted_code(start, density(start), target)
     off = codes_off(code, density(code), target)
     if abs(off) > 0.5:
         neighbour = min(TOP_CODE, max(0, code + (1 if off > 0 else -1)))
@@ -334,8 +344,11 @@ def densities(folder, run, rail):
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{path} ends at {waves['time'][-1]:.6g} s, before the stop time {stop:.6g} s")
     cycles = counted_cycles(waves, rail, settle=SETTLE, count=run.count)
+    count = count_density(cycles.bits)
+    if count == 1:
+        return count, None
     corrected, _ = residue_corrected_density(residues(waves, cycles), cycles.bits)
-    return count_density(cycles.bits), corrected
+    return count, corrected
 
 
 def environment(name):
@@ -380,6 +393,9 @@ def trim():
         simulate(folder, [run])
         count, corrected = densities(folder, run, rail)
         search_runs.append(run)
+        if corrected is None:
+            report(f"code {code}: only ones, so the packet is too small to measure")
+            return None
         report(f"code {code}: corrected density {corrected:.5f}, count density {count:.5f}, "
                f"{codes_off(code, corrected, target):+.2f} codes off")
         return corrected
@@ -392,11 +408,13 @@ def trim():
                                                     f"check_{amperes * 1e9:g}na.data"), CHECK_COUNT)
               for amperes in (LOW_CURRENT, TRIM_CURRENT)]
     simulate(folder, checks)
-    figures = {"code": code, "search_density": found[code], "search_density_mid": found[MID_CODE],
+    figures = {"code": code, "search_density": found[code],
                "search_runs": len(found)}
     for amperes, run in zip((LOW_CURRENT, TRIM_CURRENT), checks):
         label = f"{amperes * 1e9:g}na"
         count, corrected = densities(folder, run, rail)
+        if corrected is None:
+            raise TrimError(f"{run.name} gives only ones after trim")
         ideal = amperes / FULL_SCALE
         figures[f"error_{label}_pct"] = abs(count - ideal) * 100
         figures[f"signed_error_{label}_pct"] = (count - ideal) * 100

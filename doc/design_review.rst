@@ -86,14 +86,16 @@ list (signoff/pending), which ``make test`` prints.
      - The channel bench prints out_min_v and out_max_v at each corner.
    * - S1
      - The DAC can only pull out down, so a net current into vin on a dark channel (an offset of -0.1 nA, inside the
-       budget at 2 nA) drives out to its low rail within milliseconds. After a switch to a channel at 2 nA the first
-       one comes some 160 cycles later, so the third code after the switch reads 0, flagged valid, instead of 82.
+       budget at 2 nA) drives out to its low rail within milliseconds. After a switch to a channel at 2 nA, out climbs
+       about 7.8 mV a cycle, so the first one comes some 160 cycles later and the third code after the switch reads
+       0, flagged valid, instead of about 82.
      - serious
      - Not fixed yet. The fix in view is a reset pulse across Cint for one clock at every channel change, inside the
        two codes that the decimator already discards, and a decimator rule that flags codes until the loop has
        given a one after a switch.
-     - The dark_recovery bench (not a row yet) shows the recovery from a low-railed channel; the case stands in the
-       pending list.
+     - The dark_recovery bench (no row yet) drives 20 nA into vin from channel 0, then selects channel 1 at 2 nA. At
+       typical out sat at 0.007 V before the switch and gave no one in the 59 cycles that followed. The case stands
+       in the pending list.
    * - S2
      - A 10 us supply ramp can start a beta multiplier whose start-up circuit is dead, through the gate line's lag, so
        the start-up row passes; a slow ramp would leave it at zero current.

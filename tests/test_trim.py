@@ -140,3 +140,24 @@ def test_without_signoff_it_fails(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
     assert done.stdout == ""
+
+
+def test_an_overloaded_mid_code_moves_the_search_up():
+    """At a small packet the mid code gives only ones; the search restarts 16 codes up."""
+    ran = []
+
+    def measure(code):
+        ran.append(code)
+        density = 1.12 * TARGET * trim.packet_in_steps(32) / trim.packet_in_steps(code)
+        return None if density >= 1 else density
+
+    code, found = trim.search(measure, TARGET)
+    print(f"ran codes {ran}, chose {code}")
+    assert ran[:2] == [32, 48]
+    assert len(ran) <= trim.SEARCH_RUNS
+    assert abs(found[code] - TARGET) < 0.006
+
+
+def test_overload_at_every_code_fails():
+    with pytest.raises(trim.TrimError):
+        trim.search(lambda code: None, TARGET)
