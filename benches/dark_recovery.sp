@@ -74,9 +74,6 @@ Crst_l rst_l 0 3f
 .nodeset v(xchannel.xdac.strobe_q)={vdd} v(xchannel.xdac.strobe_qb)=0
 .nodeset v(xchannel.xcomparator.latch_q)=0 v(xchannel.xcomparator.latch_qb)={vdd}
 
-* Give every node 10 aF, because the photodiode's series-resistance node can otherwise stall the timestep
-.option cshunt=1e-17
-
 .control
 set num_threads=1
 save v(clk_l) v(bit_l) v(xchannel.out) v(half_dvdd)

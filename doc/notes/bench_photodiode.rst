@@ -15,7 +15,8 @@ bare vref node or at the clock pin, in about one run in three. A 59 nA run that 
 the step was capped at 5 ns (the print step alone had let it grow to 20 ns), and a mismatch run that stopped at vref
 ran through once vref and vcm were decoupled at the pins with 25 um square cap_cmim. The channel benches now do both.
 
-Both together were still not enough: a trim search run at the fast models stopped at 5.1 us in the area diode of
-another photodiode. The diode's series resistance makes an internal node with almost no capacitance of its own, and
-ngspice's `cshunt` option now gives every node of the channel benches 10 aF to ground, which is negligible beside the
-smallest real node capacitance of the channel. With it, the 59 nA run above also ran through.
+Both together were still not enough: a trim search run at the fast models (code 48) stopped at 5.1 us in the area
+diode of another photodiode. The diode's series resistance makes an internal node with almost no capacitance of its
+own. ngspice's `cshunt` option (10 aF on every node) was tried next: it let the 59 nA run above through, but the
+fast-model search run at code 32, which had run through before, then stopped at 10 us. It was taken out again. The
+stall is not solved yet, and the trim rows stand in the pending list until it is.
