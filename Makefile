@@ -22,17 +22,19 @@ bench:
 	  { cat build/bench.log; echo "error: no density in the channel run" >&2; exit 1; }
 
 # Run the tests, then sign-off on every configuration
-test: unit signoff pending
+test: unit signoff
 
 unit:
 	@echo "running the unit tests"
 	$(PYTHON) -m pytest -v tests
 
 signoff:
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  echo "running signoff on $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"

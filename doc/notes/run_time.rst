@@ -1,8 +1,10 @@
 Run time of the whole channel
 =============================
 
-One whole-channel run of 16 + 200 cycles at typical takes about 22 minutes of one thread (`signoff sim` of the channel
-bench, 2026-12-22), against the 3 minutes planned. The first run with a 1 ns print step stopped at the 30-minute limit.
+One whole-channel run of 16 + 200 cycles at typical took about 22 minutes of one thread (`signoff sim` of the channel
+bench, 2026-12-22), against the 3 minutes planned. With the step capped at 5 ns it takes about 23 minutes at typical
+and 51 minutes at slow (the trim bench's 10 nA runs in the CI run of 2026-12-22), against 5 minutes planned at any
+corner. The first run with a 1 ns print step stopped at the 30-minute limit.
 
 A 6.2 us run at typical was taken apart in plain ngspice. It costs about 580 accepted and 230 rejected timepoints a
 clock cycle, at about 1.55 ms of device evaluation for each Newton iteration. The points follow the count of logic

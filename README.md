@@ -22,10 +22,36 @@ zero, so vref delivers one packet per cycle whatever the bit.
 
 ## Results
 
-Figures of the whole channel and its blocks on the schematic (transistors with estimated wire loads). The decimator,
-the model and the drawn core are not built yet, and every row not yet met or built stands in `signoff/pending`.
+The decimator, the model and the drawn core are not built yet, and every row not yet met or built stands in
+`signoff/pending`, which `make test` prints.
 
-RESULTS_TABLE
+All figures come from the schematic (transistors with estimated wire loads) in the `signoff run` that `.ci/run`
+made on a clean clone on 2026-12-22, except where a row names another run. The worst corner is given where a row
+holds at every corner.
+
+| row | limit | result | corner |
+|---|---|---|---|
+| ones-density error at 50 nA, mid trim code | at most 1.5 %FS at typical | 1.0 %FS (density 0.490) | typical |
+| ones-density error at 50 nA, untrimmed | at most 7 %FS | 5.0 %FS (fast 4.5 %FS) | slow |
+| analog supply current | at most 60 uA at typical | 19.6 uA (26.8 uA at fast) | typical |
+| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.072 %FS (offset 0.074 %FS, gain -1.49%) | typical |
+| error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.198 %FS | slow |
+| the same over five mismatch samples | at most 1 %FS | 0.024 %FS | typical |
+| error at 10 and 90 nA after trim | at most 2 %FS | 0 and 0 %FS at typical (code 31) and at slow (code 22); fast not measured | typical, slow |
+| OTA loop gain, smallest of four switch states | at least 55 dB | 72.9 dB | fast |
+| phase margin, smallest of four switch states | at least 60 deg | 71.5 deg | fast |
+| bias start-up from a 10 us ramp or a settled supply | at most 20 us | 7.0 us | slow |
+| SNDR after sinc2, model agreement | | not built yet | |
+| decimator bench, reset test and flow | | not built yet | |
+
+The channel bench also prints the integrator output at the first counted decision (1.087 V at typical), its range
+over the counted cycles (1.00 to 1.75 V at typical) and the gap from p2 falling to the strobe (11.9 ns at typical).
+The error at 10 and 90 nA is specified on the extracted core, which is not drawn yet. With 200 counted cycles the
+plain count moves in steps of 0.5 %FS, so 0 means that the count landed exactly on 20 and 180; the residue-corrected
+errors are +0.045 and -0.016 %FS at typical and +0.037 and -0.139 %FS at slow. At the fast corner the trim bench
+stopped in that CI run, because the mid code's packet was too small to measure at 90 nA (all ones). That is mended,
+but the next run then stalled in the bench photodiode (doc/notes/bench_photodiode.rst), so both rows stand in the
+pending list.
 
 ## Setting up
 
@@ -63,7 +89,12 @@ Hold rst high for at least 20 us after power-up so that the bias has started, an
 
 ## Run times
 
-RUN_TIMES
+One whole-channel run of 16 + 200 cycles takes about 23 minutes of one thread at typical (1409 s of CPU for the
+trim bench's 10 nA run) and about 51 minutes at slow (3055 s), against 3 and 5 minutes planned; see
+doc/notes/run_time.rst. The whole of `.ci/run` took 77 minutes of wall time on 8 cores and 441 minutes of CPU, on a
+clean clone on 2026-12-22. Its verdict was SIGNOFF FAIL, because the trim bench stopped at the fast corner as above;
+every other row was met or stood in the pending list, and the planted fault bias_no_startup failed its row as it
+must.
 
 ## Files
 
