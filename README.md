@@ -26,8 +26,8 @@ The decimator, the model and the drawn core are not built yet, and every row not
 `signoff/pending`, which `make test` prints.
 
 All figures come from the schematic (transistors with estimated wire loads) in the `signoff run` that `.ci/run`
-made on a clean clone on 2026-12-22, except where a row names another run. The worst corner is given where a row
-holds at every corner.
+made on a clean clone on 2026-12-22, before the trim search was mended for the fast corner. The worst corner is
+given where a row holds at every corner.
 
 | row | limit | result | corner |
 |---|---|---|---|
