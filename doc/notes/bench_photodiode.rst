@@ -20,3 +20,7 @@ diode of another photodiode. The diode's series resistance makes an internal nod
 own. ngspice's `cshunt` option (10 aF on every node) was tried next: it let the 59 nA run above through, but the
 fast-model search run at code 32, which had run through before, then stopped at 10 us. It was taken out again. The
 stall is not solved yet, and the trim rows stand in the pending list until it is.
+
+A scratch rerun of that fast-model search deck at code 48 stalled again at 5.13 us with the 5 ns cap and ran through
+6 us with a 2 ns cap (plain ngspice, 36 s and 49 s of CPU). The 2 ns cap is not in the benches yet: it makes every
+channel run about a third longer, and it was not tried on the other runs or in a whole CI run.
