@@ -93,8 +93,8 @@ list (signoff/pending), which ``make test`` prints.
      - Not fixed yet. The fix in view is a reset pulse across Cint for one clock at every channel change, inside the
        two codes that the decimator already discards, and a decimator rule that flags codes until the loop has
        given a one after a switch.
-     - The dark_recovery bench (no row yet) drives 20 nA into vin from channel 0, then selects channel 1 at 2 nA. At
-       typical out sat at 0.007 V before the switch and gave no one in the 59 cycles that followed. The case stands
+     - The dark_recovery bench (no row yet) drives 20 nA into vin from channel 0, then selects channel 1 at 2 nA. In a
+       `signoff sim` at typical (schematic, 2026-12-22) out sat at 0.007 V before the switch and gave no one in the 59 cycles that followed. The case stands
        in the pending list.
    * - S2
      - A 10 us supply ramp can start a beta multiplier whose start-up circuit is dead, through the gate line's lag, so

@@ -3,7 +3,7 @@ Bench photodiode
 
 The first channel run stopped at 33 us with "timestep too small" in the area diode of dantenna, the kit's n+/p-substrate
 junction, used as the bench photodiode (10 um square). Every looser tolerance that was tried stopped it sooner. The
-same diode also leaks into the selected channel: a DC run at 1.3 V of reverse bias reads 0.10 nA at 27 C and 0.56 nA at
+same diode also leaks into the selected channel: a plain ngspice DC run of the two diodes alone at 1.3 V of reverse bias (2026-12-22) reads 0.10 nA at 27 C and 0.56 nA at
 105 C, which the channel would count as photocurrent.
 
 The benches now use dpantenna, the kit's p+/n-well junction, with the same 10 um square, beside the current source.
