@@ -47,6 +47,7 @@ from dhow.density import (FULL_SCALE, MeasureError, count_density, counted_cycle
 ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "spice"
 CHANNEL = SPICE / "dhow_channel.spice"
+PHOTODIODE = ROOT / "benches" / "photodiode.spice"
 
 PERIOD = 976.6e-9
 START = 200e-9
@@ -109,11 +110,10 @@ Vtrim_high trim_high 0 {vdd}
 $trim_pins
 
 * Light the selected photodiode and its neighbours
-* dpantenna stands for the photodiode, because dantenna stalls the timestep and leaks 0.56 nA at 105 C
-Xpd0 0 pd0 dpantenna w=10u l=10u
-Xpd1 0 pd1 dpantenna w=10u l=10u
-Xpd2 0 pd2 dpantenna w=10u l=10u
-Xpd3 0 pd3 dpantenna w=10u l=10u
+Xpd0 pd0 0 bench_photodiode
+Xpd1 pd1 0 bench_photodiode
+Xpd2 pd2 0 bench_photodiode
+Xpd3 pd3 0 bench_photodiode
 Ipd0 pd0 0 {photocurrent}
 Ipd1 pd1 0 {photocurrent}
 Ipd2 pd2 0 {photocurrent}
@@ -139,7 +139,7 @@ $cells
 .control
 set num_threads=1
 save v(clk_l) v(bit_l) v(xchannel.out) v(vcm)
-* Cap the step at 5 ns, because longer steps stall the timestep at the photodiode
+* Cap the step at 5 ns, because longer steps stalled the timestep in the first channel runs
 tran 20n $stop 0 5n
 
 * Write the waveforms
@@ -373,7 +373,7 @@ def trim():
     netlist = existing("SIGNOFF_NETLIST")
     rail = float(os.environ["SIGNOFF_VDDL"]) if os.environ.get("SIGNOFF_VDDL") else None
     seed = os.environ.get("SIGNOFF_SEED") or "1"
-    cells = [netlist, *leaf_files(netlist.read_text()), CHANNEL]
+    cells = [netlist, *leaf_files(netlist.read_text()), CHANNEL, PHOTODIODE]
 
     # Write both headers
     corner_header = folder / "corner_header.spice"

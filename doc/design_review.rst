@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the channel was reviewed before any circuit was designed, by reading and by hand or numpy calculation, and
-a second reading later added two cases (S1 and S2). The table keeps each fault that held, its severity, the fix and the
+a second reading later added two cases (S1 and S2). The first channel to land was read again as netlists, waveforms
+and run times, which added R13 to R17. The table keeps each fault that held, its severity, the fix and the
 test or run that covers it. "Not built yet" marks a cover whose part comes later; every such part stands in the pending
 list (signoff/pending), which ``make test`` prints.
 
@@ -103,3 +104,38 @@ list (signoff/pending), which ``make test`` prints.
      - The bias bench also starts a copy with avdd settled and its mirror nodes at the zero-current state, and
        startup_us is the longer of the two starts.
      - Row bias_startup; fault bias_no_startup fails that row.
+   * - R13
+     - One run of 16 + 200 cycles took 23 minutes of one thread at typical and 51 at slow, and CI took 77 minutes with
+       the schematic alone (CI run of 2026-12-22). A 6.2 us plain ngspice run at typical spent 38% of its time in
+       blocks that never switch there.
+     - serious
+     - Not fixed yet. The budget is set per cycle (at most 1.9 s a cycle at typical) and the channel is to be
+       redesigned for simulation cost.
+     - Run times in the README and doc/notes/run_time.rst. The case stands in the pending list (run_time).
+   * - R14
+     - The third code after a switch can hold bits from two cycles after it, so an integrator railed low by a dark
+       channel gives a wrong code flagged valid. This is case S1 seen from the decimator.
+     - serious
+     - Not fixed yet (see S1).
+     - The dark_recovery bench. The case stands in the pending list (dark_channel_recovery).
+   * - R15
+     - In the CI run of 2026-12-22 a fast-corner trim search run stopped with "timestep too small" at 5.13 us, at
+       the area diode of an off channel's dpantenna, so the trim rows printed no figure there.
+     - moderate
+     - The benches hold the photodiode as the kit's p+/n-well area junction with no series resistance and no
+       recombination term (benches/photodiode.spice), with its capacitance and leakage at -40 and 105 C stated
+       there. doc/notes/bench_photodiode.rst gives the runs.
+     - Every transient bench at every corner and mismatch sample in CI.
+   * - R16
+     - The trim command carries its own copy of the channel stimulus, so a change to one bench leaves the trim rows
+       on another stimulus.
+     - minor
+     - Not fixed yet. The photodiode is one shared file now; the rest of the stimulus is still written in each
+       deck and in the trim command.
+     - Reading the benches.
+   * - R17
+     - With the clock held low while a lit channel is selected, the photocurrent rails out at avdd, and extra ones
+       follow once the clock returns, in codes that would be flagged valid.
+     - moderate
+     - The clock must run whenever a lit channel is selected, and rst must follow any gap.
+     - Not built yet (datasheet usage rules).
