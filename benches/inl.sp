@@ -42,10 +42,11 @@ Rtrim4 0 trim4 1k
 Rtrim5 trim_high trim5 1k
 
 * Light the selected photodiode and its neighbours alike
-Xpd0 pd0 0 bench_photodiode
-Xpd1 pd1 0 bench_photodiode
-Xpd2 pd2 0 bench_photodiode
-Xpd3 pd3 0 bench_photodiode
+* dpantenna stands for the photodiode, because dantenna stalls the timestep and leaks 0.56 nA at 105 C
+Xpd0 0 pd0 dpantenna w=10u l=10u
+Xpd1 0 pd1 dpantenna w=10u l=10u
+Xpd2 0 pd2 dpantenna w=10u l=10u
+Xpd3 0 pd3 dpantenna w=10u l=10u
 Ipd0 pd0 0 {photocurrent}
 Ipd1 pd1 0 {photocurrent}
 Ipd2 pd2 0 {photocurrent}
@@ -62,7 +63,6 @@ Csel1_l sel1_l 0 3f
 Crst_l rst_l 0 3f
 
 .include ../spice/dhow_channel.spice
-.include photodiode.spice
 
 * Start the phase, strobe and comparator latches in p1
 .nodeset v(xchannel.xdac.p1)={vdd} v(xchannel.xdac.p1_start)={vdd} v(xchannel.xdac.p2)=0 v(xchannel.xdac.p2_start)=0
@@ -76,7 +76,7 @@ set wr_vecnames
 save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.bp0) v(xchannel.strobe)
 
 * Run 16 + 32 cycles at each current
-* The step is capped at 5 ns, because longer steps stalled the timestep in the first channel runs
+* The step is capped at 5 ns, because longer steps stall the timestep at the photodiode
 foreach nanoamps 5 23 41 59 77 95
   let amps = $nanoamps * 1e-9
   alter ipd0 $&amps

@@ -27,11 +27,15 @@ The trim code is chosen once per process corner at 27 C and 3.3 V, then held:
    settling and 200 counted cycles each, run side by side; the error is the
    plain count density's distance from I/IFS in % of full scale.
 
+A run that stops with "timestep too small" is run again with the step capped
+at 2 ns instead of 5 ns; a run that stops again fails the bench.
+
 Figures go to stdout as "name = number", progress to stderr. A simulation that
 fails or a figure that can't be made exits non-zero.
 """
 
 import dataclasses
+import functools
 import math
 import os
 import re
@@ -40,6 +44,7 @@ import string
 import subprocess
 import sys
 from pathlib import Path
+from typing import Callable
 
 from dhow.density import (FULL_SCALE, MeasureError, count_density, counted_cycles, load_waveforms,
                           residue_corrected_density, residues)
@@ -47,7 +52,6 @@ from dhow.density import (FULL_SCALE, MeasureError, count_density, counted_cycle
 ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "spice"
 CHANNEL = SPICE / "dhow_channel.spice"
-PHOTODIODE = ROOT / "benches" / "photodiode.spice"
 
 PERIOD = 976.6e-9
 START = 200e-9
@@ -62,6 +66,9 @@ TOP_CODE = 63
 TRIM_BITS = 6
 SEARCH_RUNS = 4
 OVERLOAD_STEP = 16
+
+STEP_CAPS_NS = (5, 2)
+STALL = re.compile(r"timestep too small", re.I)
 
 TRIM_CURRENT = 90e-9
 LOW_CURRENT = 10e-9
@@ -110,10 +117,11 @@ Vtrim_high trim_high 0 {vdd}
 $trim_pins
 
 * Light the selected photodiode and its neighbours
-Xpd0 pd0 0 bench_photodiode
-Xpd1 pd1 0 bench_photodiode
-Xpd2 pd2 0 bench_photodiode
-Xpd3 pd3 0 bench_photodiode
+* dpantenna stands for the photodiode, because dantenna stalls the timestep and leaks 0.56 nA at 105 C
+Xpd0 0 pd0 dpantenna w=10u l=10u
+Xpd1 0 pd1 dpantenna w=10u l=10u
+Xpd2 0 pd2 dpantenna w=10u l=10u
+Xpd3 0 pd3 dpantenna w=10u l=10u
 Ipd0 pd0 0 {photocurrent}
 Ipd1 pd1 0 {photocurrent}
 Ipd2 pd2 0 {photocurrent}
@@ -139,8 +147,8 @@ $cells
 .control
 set num_threads=1
 save v(clk_l) v(bit_l) v(xchannel.out) v(vcm)
-* Cap the step at 5 ns, because longer steps stalled the timestep in the first channel runs
-tran 20n $stop 0 5n
+* Cap the step at $step_cap_ns ns, because longer steps stalled the timestep in the first channel runs
+tran 20n $stop 0 ${step_cap_ns}n
 
 * Write the waveforms
 let clk_l = v(clk_l)
@@ -280,7 +288,7 @@ def stop_time(count):
     return START + (SETTLE + count) * PERIOD + 150e-9
 
 
-def deck(header, cells, photocurrent, code, count, data):
+def deck(header, cells, photocurrent, code, count, data, step_cap_ns):
     return DECK.substitute(
         header=header,
         current_na=f"{photocurrent * 1e9:g}",
@@ -290,42 +298,65 @@ def deck(header, cells, photocurrent, code, count, data):
         cells="\n".join(f".include {path}" for path in cells),
         stop=f"{stop_time(count) * 1e6:.4f}u",
         data=data,
+        step_cap_ns=f"{step_cap_ns:g}",
     )
 
 
 @dataclasses.dataclass
 class Run:
-    """One ngspice run: its name in the run folder, its deck and the counted cycles it holds."""
+    """One ngspice run: its name in the run folder, its deck at a step cap in ns, and the counted cycles it holds.
+
+    cpu adds up every try; step_cap_ns is the cap of the try that ran through.
+    """
 
     name: str
-    deck: str
+    deck: Callable[[float], str]
     count: int
-    cpu: float = math.nan
+    cpu: float = 0.0
+    step_cap_ns: float = STEP_CAPS_NS[0]
+
+
+def start(folder, run, step_cap_ns):
+    """Write the run's deck at step_cap_ns and start ngspice on it."""
+    run.step_cap_ns = step_cap_ns
+    (folder / f"{run.name}.data").unlink(missing_ok=True)
+    (folder / f"{run.name}.sp").write_text(run.deck(step_cap_ns))
+    with open(folder / f"{run.name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{run.name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    report(f"started {run.name} with the step capped at {step_cap_ns:g} ns (pid {process.pid})")
+    return process
 
 
 def simulate(folder, runs):
-    """Run the decks side by side, one ngspice thread each; set each run's CPU seconds."""
+    """Run the decks side by side, one ngspice thread each; add up each run's CPU seconds.
+
+    A run that stalls the timestep is started again at the next step cap of STEP_CAPS_NS.
+    """
     started = {}
     try:
         for run in runs:
-            (folder / f"{run.name}.data").unlink(missing_ok=True)
-            (folder / f"{run.name}.sp").write_text(run.deck)
-            with open(folder / f"{run.name}.log", "w") as log:
-                process = subprocess.Popen(["ngspice", "-b", f"{run.name}.sp"], cwd=folder, stdout=log,
-                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            process = start(folder, run, STEP_CAPS_NS[0])
             started[process.pid] = (process, run)
-            report(f"started {run.name} (pid {process.pid})")
         while started:
             pid, status, usage = os.wait4(-1, 0)
             if pid not in started:
                 continue
             process, run = started.pop(pid)
             process.returncode = os.waitstatus_to_exitcode(status)
-            run.cpu = usage.ru_utime + usage.ru_stime
+            run.cpu += usage.ru_utime + usage.ru_stime
             report(f"{run.name} ended with exit code {process.returncode} after {run.cpu:.0f} s of CPU")
+            log = (folder / f"{run.name}.log").read_text(errors="replace")
+            caps = [cap for cap in STEP_CAPS_NS if cap < run.step_cap_ns]
+            if STALL.search(log) and caps:
+                (folder / f"{run.name}.log").rename(folder / f"{run.name}.cap{run.step_cap_ns:g}ns.log")
+                report(f"{run.name} stalled the timestep, so it runs again")
+                process = start(folder, run, caps[0])
+                started[process.pid] = (process, run)
+                continue
             if process.returncode != 0:
                 raise TrimError(f"ngspice ended {run.name} with exit code {process.returncode}; see {folder / run.name}.log")
-            failure = FAILURE.search((folder / f"{run.name}.log").read_text(errors="replace"))
+            failure = FAILURE.search(log)
             if failure:
                 line = failure.string[failure.string.rfind("\n", 0, failure.start()) + 1:].split("\n")[0].strip()
                 raise TrimError(f"{run.name} failed: {line}; see {folder / run.name}.log")
@@ -373,7 +404,7 @@ def trim():
     netlist = existing("SIGNOFF_NETLIST")
     rail = float(os.environ["SIGNOFF_VDDL"]) if os.environ.get("SIGNOFF_VDDL") else None
     seed = os.environ.get("SIGNOFF_SEED") or "1"
-    cells = [netlist, *leaf_files(netlist.read_text()), CHANNEL, PHOTODIODE]
+    cells = [netlist, *leaf_files(netlist.read_text()), CHANNEL]
 
     # Write both headers
     corner_header = folder / "corner_header.spice"
@@ -388,7 +419,8 @@ def trim():
     search_runs = []
 
     def measure(code):
-        run = Run(f"search_code{code}", deck(search_header, cells, TRIM_CURRENT, code, SEARCH_COUNT, f"search_code{code}.data"),
+        run = Run(f"search_code{code}",
+                  functools.partial(deck, search_header, cells, TRIM_CURRENT, code, SEARCH_COUNT, f"search_code{code}.data"),
                   SEARCH_COUNT)
         simulate(folder, [run])
         count, corrected = densities(folder, run, rail)
@@ -404,8 +436,9 @@ def trim():
     report(f"chose code {code} after {len(found)} search runs")
 
     # Check at the corner
-    checks = [Run(f"check_{amperes * 1e9:g}na", deck(corner_header, cells, amperes, code, CHECK_COUNT,
-                                                    f"check_{amperes * 1e9:g}na.data"), CHECK_COUNT)
+    checks = [Run(f"check_{amperes * 1e9:g}na",
+                  functools.partial(deck, corner_header, cells, amperes, code, CHECK_COUNT, f"check_{amperes * 1e9:g}na.data"),
+                  CHECK_COUNT)
               for amperes in (LOW_CURRENT, TRIM_CURRENT)]
     simulate(folder, checks)
     figures = {"code": code, "search_density": found[code],
@@ -423,8 +456,10 @@ def trim():
         figures[f"signed_error_corrected_{label}_pct"] = (corrected - ideal) * 100
     for run in search_runs:
         figures[f"cpu_{run.name}_s"] = run.cpu
+        figures[f"step_cap_{run.name}_ns"] = run.step_cap_ns
     for amperes, run in zip((LOW_CURRENT, TRIM_CURRENT), checks):
         figures[f"cpu_{amperes * 1e9:g}na_s"] = run.cpu
+        figures[f"step_cap_{amperes * 1e9:g}na_ns"] = run.step_cap_ns
     return figures
 
 

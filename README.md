@@ -101,7 +101,7 @@ must.
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, and dhow_channel.spice, which joins them |
-| benches/ | ngspice decks of the benches, and the bench photodiode that they and the trim command share |
+| benches/ | ngspice decks of the benches |
 | dhow/ | measurement code: plain and residue-corrected ones density, and the figures of the channel benches |
 | tests/ | unit tests of the measurement code, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
