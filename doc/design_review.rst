@@ -62,7 +62,8 @@ list (signoff/pending), which ``make test`` prints.
      - A 1.14 um square cap_cmim is under the 1.30 um2 minimum; the smallest legal unit is 2.2% of a packet.
      - moderate
      - The two smallest trim weights are series chains of legal units, each inner node reset to vcm with rst.
-     - The trim bench's code at each corner; DRC of the drawn core is not built yet.
+     - The trim bench's code at each corner (31, 22 and 42 at typical, slow and fast in the CI run of 2026-12-23); DRC
+       of the drawn core is not built yet.
    * - R9
      - A strobe on the edge that ends the transfer let kick-back move 0.6 to 1.4% of a packet and let the bit change
        inside p2 at the fast corner.
@@ -119,19 +120,18 @@ list (signoff/pending), which ``make test`` prints.
      - Not fixed yet (see S1).
      - The dark_recovery bench. The case stands in the pending list (dark_channel_recovery).
    * - R15
-     - In the CI run of 2026-12-22 a fast-corner trim search run stopped with "timestep too small" at 5.13 us, at
-       the area diode of an off channel's dpantenna, so the trim rows printed no figure there.
+     - In the CI run of 2026-12-22 a fast-corner trim search run stopped with "timestep too small" at 5.13 us, named
+       at the area diode of an off channel's dpantenna, so the trim rows printed no figure there.
      - moderate
-     - The benches hold the photodiode as the kit's p+/n-well area junction with no series resistance and no
-       recombination term (benches/photodiode.spice), with its capacitance and leakage at -40 and 105 C stated
-       there. doc/notes/bench_photodiode.rst gives the runs.
-     - Every transient bench at every corner and mismatch sample in CI.
+     - Not fixed at its cause. Scratch runs of 2026-12-23 show that the photodiode is not the cause: with no junction
+       on the photodiode nodes the same deck stalled at the same time (doc/notes/bench_photodiode.rst). The trim
+       command runs a stalled run again with the step capped at 2 ns, and prints the cap that each run ran through.
+     - The trim bench at every corner in CI. The stall stands in the pending list (timestep_stall).
    * - R16
      - The trim command carries its own copy of the channel stimulus, so a change to one bench leaves the trim rows
        on another stimulus.
      - minor
-     - Not fixed yet. The photodiode is one shared file now; the rest of the stimulus is still written in each
-       deck and in the trim command.
+     - Not fixed yet. The stimulus is still written in each channel deck and in the trim command.
      - Reading the benches.
    * - R17
      - With the clock held low while a lit channel is selected, the photocurrent rails out at avdd, and extra ones

@@ -16,3 +16,17 @@ Looser tolerances (reltol 1e-3, trtol 20, chgtol) stall the timestep and were no
 The print step is now 20 ns, and the benches that use residue-corrected densities count fewer cycles: 100 for dark
 and 32 for inl. A faster channel needs fewer logic stages a cycle (the strobe and clock paths) and a smaller mux
 decoder. Until then the run time stands in the pending list.
+
+CI run of 2026-12-23
+--------------------
+
+The trim bench prints the CPU time of each of its runs. In the CI run of 2026-12-23 (schematic, 8 cores, every other
+bench running beside it) the 216-cycle check runs took 1239 and 1241 s at typical (5.7 s a cycle), 3015 and 3047 s at
+slow (14 s a cycle) and 1249 and 1237 s at fast. A 48-cycle search run took 260 to 280 s at the trim conditions. The
+three fast-corner search runs that stalled and ran again at a 2 ns step cap cost 348, 631 and 566 s with both tries.
+`.ci/run` took 66 minutes of wall time, and the signoff process with its children used 458 minutes of CPU (read from
+its process accounting just before it ended).
+
+A 30 us scratch run at typical and 50 nA with a project photodiode in place of dpantenna (plain ngspice, 2026-12-23)
+cost 194 s with the 5 ns step cap and 176 s without it, at 21429 and 17447 accepted timepoints. The cap therefore
+costs about a tenth of a run, but it was not dropped, because no whole run at every corner was made without it.

@@ -26,32 +26,38 @@ The decimator, the model and the drawn core are not built yet, and every row not
 `signoff/pending`, which `make test` prints.
 
 All figures come from the schematic (transistors with estimated wire loads) in the `signoff run` that `.ci/run`
-made on a clean clone on 2026-12-22, before the trim search was mended for the fast corner. The worst corner is
-given where a row holds at every corner.
+made on a clean clone on 2026-12-23, which ended SIGNOFF OPEN. The worst corner is given where a row holds at every
+corner.
 
 | row | limit | result | corner |
 |---|---|---|---|
 | ones-density error at 50 nA, mid trim code | at most 1.5 %FS at typical | 1.0 %FS (density 0.490) | typical |
 | ones-density error at 50 nA, untrimmed | at most 7 %FS | 5.0 %FS (fast 4.5 %FS) | slow |
 | analog supply current | at most 60 uA at typical | 19.6 uA (26.8 uA at fast) | typical |
-| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.072 %FS (offset 0.074 %FS, gain -1.49%) | typical |
+| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.072 %FS | typical |
 | error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.198 %FS | slow |
 | the same over five mismatch samples | at most 1 %FS | 0.024 %FS | typical |
-| error at 10 and 90 nA after trim | at most 2 %FS | 0 and 0 %FS at typical (code 31) and at slow (code 22); fast not measured | typical, slow |
+| error at 10 nA after trim | at most 2 %FS | 0 %FS at every corner | every corner |
+| error at 90 nA after trim | at most 2 %FS | 0.5 %FS (0 at typical and slow) | fast |
 | OTA loop gain, smallest of four switch states | at least 55 dB | 72.9 dB | fast |
 | phase margin, smallest of four switch states | at least 60 deg | 71.5 deg | fast |
 | bias start-up from a 10 us ramp or a settled supply | at most 20 us | 7.0 us | slow |
 | SNDR after sinc2, model agreement | | not built yet | |
 | decimator bench, reset test and flow | | not built yet | |
 
-The channel bench also prints the integrator output at the first counted decision (1.087 V at typical), its range
-over the counted cycles (1.00 to 1.75 V at typical) and the gap from p2 falling to the strobe (11.9 ns at typical).
-The error at 10 and 90 nA is specified on the extracted core, which is not drawn yet. With 200 counted cycles the
-plain count moves in steps of 0.5 %FS, so 0 means that the count landed exactly on 20 and 180; the residue-corrected
-errors are +0.045 and -0.016 %FS at typical and +0.037 and -0.139 %FS at slow. At the fast corner the trim bench
-stopped in that CI run, because the mid code's packet was too small to measure at 90 nA (all ones). That is mended,
-but the next run then stalled in the bench photodiode (doc/notes/bench_photodiode.rst), so both rows stand in the
-pending list.
+The trim code chosen at 27 C and 3.3 V was 31 at typical, 22 at slow and 42 at fast. With 200 counted cycles the
+plain count moves in steps of 0.5 %FS, so 0 means that the count landed exactly on 20 and 180. The residue-corrected
+errors at 10 and 90 nA are +0.045 and -0.016 %FS at typical, +0.037 and -0.139 %FS at slow and -0.009 and -0.388 %FS
+at fast. The error at 10 and 90 nA is specified on the extracted core, which is not drawn yet.
+
+The channel bench also prints the integrator output at the first counted decision (1.087 V at typical, 1.362 V at
+slow, 1.238 V at fast), its range over the counted cycles (1.00 to 1.78 V over the three corners) and the gap from p2
+falling to the strobe (11.7 ns at slow to 12.6 ns at fast).
+
+Channel runs stall the ngspice timestep now and then. The trim command runs a stalled run again with the step capped
+at 2 ns, and in this CI run the fast corner's search runs at codes 48, 41 and 42 needed that second try. The cause is
+not found, and it is not the bench photodiode (doc/notes/bench_photodiode.rst), so the stall stands in the pending
+list.
 
 ## Setting up
 
@@ -89,12 +95,12 @@ Hold rst high for at least 20 us after power-up so that the bias has started, an
 
 ## Run times
 
-One whole-channel run of 16 + 200 cycles takes about 23 minutes of one thread at typical (1409 s of CPU for the
-trim bench's 10 nA run) and about 51 minutes at slow (3055 s), against 3 and 5 minutes planned; see
-doc/notes/run_time.rst. The whole of `.ci/run` took 77 minutes of wall time on 8 cores and 441 minutes of CPU, on a
-clean clone on 2026-12-22. Its verdict was SIGNOFF FAIL, because the trim bench stopped at the fast corner as above;
-every other row was met or stood in the pending list, and the planted fault bias_no_startup failed its row as it
-must.
+One whole-channel run of 16 + 200 cycles took 1239 s of one thread at typical (about 21 minutes, 5.7 s a cycle) and
+3015 s at slow (about 50 minutes, 14 s a cycle), the trim bench's 10 nA runs in the CI run of 2026-12-23, against the
+budget of 7 and 15 minutes; see doc/notes/run_time.rst. The whole of `.ci/run` took 66 minutes of wall time on 8
+cores and 458 minutes of CPU in that run, against CI's 200 minutes of CPU; it would not fit CI's 120 minutes on a
+machine with 2 cores. Its verdict was SIGNOFF OPEN: every transistor row was met at every corner it names, everything
+else stood in the pending list, and the planted fault bias_no_startup failed its row as it must.
 
 ## Files
 
