@@ -34,7 +34,7 @@ corner.
 | ones-density error at 50 nA, mid trim code | at most 1.5 %FS at typical | 1.0 %FS (density 0.490) | typical |
 | ones-density error at 50 nA, untrimmed | at most 7 %FS | 5.0 %FS (fast 4.5 %FS) | slow |
 | analog supply current | at most 60 uA at typical | 19.6 uA (26.8 uA at fast) | typical |
-| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.072 %FS | typical |
+| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.072 %FS (offset 0.074 %FS, gain -1.49%) | typical |
 | error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.198 %FS | slow |
 | the same over five mismatch samples | at most 1 %FS | 0.024 %FS | typical |
 | error at 10 nA after trim | at most 2 %FS | 0 %FS at every corner | every corner |
@@ -51,7 +51,7 @@ errors at 10 and 90 nA are +0.045 and -0.016 %FS at typical, +0.037 and -0.139 %
 at fast. The error at 10 and 90 nA is specified on the extracted core, which is not drawn yet.
 
 The channel bench also prints the integrator output at the first counted decision (1.087 V at typical, 1.362 V at
-slow, 1.238 V at fast), its range over the counted cycles (1.00 to 1.78 V over the three corners) and the gap from p2
+slow, 1.238 V at fast), its range over the counted cycles (0.995 V at slow to 1.781 V at fast) and the gap from p2
 falling to the strobe (11.7 ns at slow to 12.6 ns at fast).
 
 Channel runs stall the ngspice timestep now and then. The trim command runs a stalled run again with the step capped
