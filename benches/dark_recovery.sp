@@ -47,7 +47,8 @@ Rtrim5 trim_high trim5 1k
 
 * Drive current into vin from channel 0 to rail out low, then light channel 1 at 2 nA
 * 20 nA into vin stands for a small offset current left for milliseconds
-* dpantenna stands for the photodiode, because dantenna stalls the timestep and leaks 0.56 nA at 105 C
+* dpantenna stands for the photodiode, because dantenna leaks 0.56 nA at 105 C
+* At 1.3 V it holds 57.5 fF at -40 C and 61.0 fF at 105 C, and leaks 3.90 and 4.08 pA, mostly gmin
 Xpd0 0 pd0 dpantenna w=10u l=10u
 Xpd1 0 pd1 dpantenna w=10u l=10u
 Xpd2 0 pd2 dpantenna w=10u l=10u
@@ -77,7 +78,7 @@ Crst_l rst_l 0 3f
 .control
 set num_threads=1
 save v(clk_l) v(bit_l) v(xchannel.out) v(half_dvdd)
-* Cap the step at 5 ns, because longer steps stall the timestep at the photodiode
+* Cap the step at 5 ns, because longer steps stalled the timestep in the first channel runs
 tran 20n 98u 0 5n
 
 * Take out just before the switch

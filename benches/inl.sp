@@ -42,7 +42,8 @@ Rtrim4 0 trim4 1k
 Rtrim5 trim_high trim5 1k
 
 * Light the selected photodiode and its neighbours alike
-* dpantenna stands for the photodiode, because dantenna stalls the timestep and leaks 0.56 nA at 105 C
+* dpantenna stands for the photodiode, because dantenna leaks 0.56 nA at 105 C
+* At 1.3 V it holds 57.5 fF at -40 C and 61.0 fF at 105 C, and leaks 3.90 and 4.08 pA, mostly gmin
 Xpd0 0 pd0 dpantenna w=10u l=10u
 Xpd1 0 pd1 dpantenna w=10u l=10u
 Xpd2 0 pd2 dpantenna w=10u l=10u
@@ -76,7 +77,7 @@ set wr_vecnames
 save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.bp0) v(xchannel.strobe)
 
 * Run 16 + 32 cycles at each current
-* The step is capped at 5 ns, because longer steps stall the timestep at the photodiode
+* The step is capped at 5 ns, because longer steps stalled the timestep in the first channel runs
 foreach nanoamps 5 23 41 59 77 95
   let amps = $nanoamps * 1e-9
   alter ipd0 $&amps

@@ -117,7 +117,8 @@ Vtrim_high trim_high 0 {vdd}
 $trim_pins
 
 * Light the selected photodiode and its neighbours
-* dpantenna stands for the photodiode, because dantenna stalls the timestep and leaks 0.56 nA at 105 C
+* dpantenna stands for the photodiode, because dantenna leaks 0.56 nA at 105 C
+* At 1.3 V it holds 57.5 fF at -40 C and 61.0 fF at 105 C, and leaks 3.90 and 4.08 pA, mostly gmin
 Xpd0 0 pd0 dpantenna w=10u l=10u
 Xpd1 0 pd1 dpantenna w=10u l=10u
 Xpd2 0 pd2 dpantenna w=10u l=10u
