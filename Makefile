@@ -6,20 +6,12 @@ TEMP ?= 27
 CONFIG := signoff/dhow_column.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
-CORNERS := typical slow fast
 
 .PHONY: bench test unit signoff pending budget model layout decim datasheet
 
 # Run the whole channel at one corner
 bench:
-	@mkdir -p build
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) \
-	  echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
-	@echo "running the whole channel at $(CORNER), $(VDD) V, $(TEMP) C"
-	@signoff sim $(CONFIG) channel --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) > build/bench.log 2>&1 || \
-	  { cat build/bench.log; echo "error: the channel run failed" >&2; exit 1; }
-	@grep -E "^ *(density|error_pct|signed_error_pct|iavdd_ua) *=" build/bench.log || \
-	  { cat build/bench.log; echo "error: no density in the channel run" >&2; exit 1; }
+	@$(PYTHON) -m dhow.bench --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
 
 # Run the tests, then sign-off on every configuration
 test: unit signoff

@@ -21,15 +21,15 @@ Vavdd avdd 0 {vdd}
 Vhalf half 0 {vdd/2}
 
 * Generate phases and switch drives
-Xdac clk bit rst trim_low trim_low trim_low trim_low trim_low trim_high strobe tcm tcmb tin tinb
-+ bp0 bp1 bp2 bp3 bp4 bp5 bp6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 reset resetb avdd_dac 0 dhow_dac
+Xdac clk bit bit_b rst trim_low trim_low trim_low trim_low trim_low trim_high p1 p2 tcm tcmb tin tinb
++ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 resetb avdd_dac 0 dhow_dac
 
 * Decide ones and zeros in pairs, changing inp during p2
 Vinp inp_source 0 pulse({1.3+10m} {1.3-10m} {start+0.25*period} 2n 2n {2*period-2n} {4*period})
 Vinn inn_source 0 1.3
 Rinp inp_source inp 10k
 Rinn inn_source inn 10k
-Xcomparator inp inn strobe bit bit_b avdd 0 dhow_comparator
+Xcomparator inp inn p1 bit bit_b avdd 0 dhow_comparator
 
 * Bias the integrator
 Xbias avdd 0 ibias dhow_bias
@@ -43,21 +43,19 @@ Vvref vref_source 0 1.2
 Rvref vref_source vref 100
 
 * Load the drivers with the integrator's switches
-Xintegrator vin vin out vcm vref avdd 0 ibias tcm tcmb tin tinb
-+ bp0 bp1 bp2 bp3 bp4 bp5 bp6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 reset resetb dhow_integrator
+Xintegrator vin vin out vcm vref avdd 0 ibias tcm tcmb tin tinb p2 p1
++ trim_low trim_low trim_low trim_low trim_low trim_high trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 rst resetb dhow_integrator
 
 * Start the comparator latch with q low
 .ic v(Xcomparator.latch_q)=0 v(Xcomparator.latch_qb)={vdd}
 
-* Start the phase and strobe latches in p1
-.nodeset v(Xdac.p1)={vdd} v(Xdac.p1_start)={vdd} v(Xdac.p2)=0 v(Xdac.p2_start)=0
-.nodeset v(Xdac.strobe_q)={vdd} v(Xdac.strobe_qb)=0
+* Start the phases in p1
+.nodeset v(p1)={vdd} v(Xdac.p1_start)={vdd} v(p2)=0 v(Xdac.p2_start)=0
 
 .control
 set num_threads=1
-save v(half) v(bit) v(strobe) v(tcm) v(tcmb) v(tin) v(tinb) v(reset) v(resetb)
-+ v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4) v(bn5) v(bn6)
-+ i(Vavdd_dac)
+save v(half) v(bit) v(p1) v(p2) v(tcm) v(tcmb) v(tin) v(tinb) v(rst) v(resetb)
++ v(trimb0) v(trimb1) v(trimb2) v(trimb3) v(trimb4) v(trimb5) i(Vavdd_dac)
 tran 0.1n 11.83u 0 0.2n
 
 let period = 976.6n
@@ -72,25 +70,19 @@ let strobe_gap_min = period
 let strobe_reset_min = period
 
 * Mark each pair that would connect both sides at once
-let overlap_main = (v(bn0) gt half) * (v(bp0) gt half)
+let overlap_main = (v(p1) gt half) * (v(p2) gt half)
 let overlap_top = ((v(tcm) gt half) + (v(tcmb) lt half)) * ((v(tin) gt half) + (v(tinb) lt half))
-let overlap_trim = (v(bn1) gt half)*(v(bp1) gt half)
-foreach weight 2 3 4 5 6
-  let overlap_trim = overlap_trim + (v(bn$weight) gt half)*(v(bp$weight) gt half)
-end
-let overlap_any = overlap_main + overlap_top + overlap_trim
+let overlap_any = overlap_main + overlap_top
 
 * Check that reset holds while rst is high
 * A sampled voltage left at -999 marks a failed measure
 let t_held = start + period
-let held_reset = -999
 let held_resetb = -999
-meas tran held_reset find v(reset) at=$&t_held
 meas tran held_resetb find v(resetb) at=$&t_held
-if (held_reset lt -900) + (held_resetb lt -900)
+if held_resetb lt -900
   let failed = failed + 1
 end
-if (held_reset lt half) + (held_resetb gt half)
+if held_resetb gt half
   echo "reset not held while rst is high"
   let errors = errors + 1
 end
@@ -107,34 +99,28 @@ while k le last
   * A time left at -1 falls outside the window and marks a failed measure
   let from = t_rise - period/4
   let to = t_rise + period/4
-  let t_bn0_off = -1
-  let t_bp0_on = -1
-  let t_bn6_off = -1
-  let t_bp6_on = -1
+  let t_p1_off = -1
+  let t_p2_on = -1
   let t_strobe_off = -1
   let t_tcm_off = -1
   let t_tcmb_off = -1
   let t_tin_on = -1
   let t_tinb_on = -1
-  meas tran t_bn0_off when v(bn0)=$&half fall=1 td=$&from
-  meas tran t_bp0_on when v(bp0)=$&half rise=1 td=$&from
-  meas tran t_bn6_off when v(bn6)=$&half fall=1 td=$&from
-  meas tran t_bp6_on when v(bp6)=$&half rise=1 td=$&from
-  meas tran t_strobe_off when v(strobe)=$&half fall=1 td=$&from
+  meas tran t_p1_off when v(p1)=$&half fall=1 td=$&from
+  meas tran t_p2_on when v(p2)=$&half rise=1 td=$&from
+  meas tran t_strobe_off when v(p1)=$&half fall=1 td=$&from
   meas tran t_tcm_off when v(tcm)=$&half fall=1 td=$&from
   meas tran t_tcmb_off when v(tcmb)=$&half rise=1 td=$&from
   meas tran t_tin_on when v(tin)=$&half rise=1 td=$&from
   meas tran t_tinb_on when v(tinb)=$&half fall=1 td=$&from
-  let missing = (t_bn0_off lt from) + (t_bn0_off gt to) + (t_bp0_on lt from) + (t_bp0_on gt to)
-  let missing = missing + (t_bn6_off lt from) + (t_bn6_off gt to) + (t_bp6_on lt from) + (t_bp6_on gt to)
+  let missing = (t_p1_off lt from) + (t_p1_off gt to) + (t_p2_on lt from) + (t_p2_on gt to)
   let missing = missing + (t_strobe_off lt from) + (t_strobe_off gt to) + (t_tcm_off lt from) + (t_tcm_off gt to)
   if missing gt 0
     let failed = failed + 1
     let cycle_errors = cycle_errors + 1
   end
-  let gap_main_on = t_bp0_on - t_bn0_off
-  let gap_trim_on = t_bp6_on - t_bn6_off
-  let strobe_reset = t_bp0_on - t_strobe_off
+  let gap_main_on = t_p2_on - t_p1_off
+  let strobe_reset = t_p2_on - t_strobe_off
   let gap_top_on = period
   let top_switches = (t_tin_on gt from) * (t_tin_on lt to)
   if top_switches gt 0
@@ -157,34 +143,28 @@ while k le last
   * Time the p2 to p1 edge
   let from = t_fall - period/4
   let to = t_fall + period/4
-  let t_bp0_off = -1
-  let t_bn0_on = -1
-  let t_bp6_off = -1
-  let t_bn6_on = -1
+  let t_p2_off = -1
+  let t_p1_on = -1
   let t_strobe_on = -1
   let t_tin_off = -1
   let t_tinb_off = -1
   let t_tcm_on = -1
   let t_tcmb_on = -1
-  meas tran t_bp0_off when v(bp0)=$&half fall=1 td=$&from
-  meas tran t_bn0_on when v(bn0)=$&half rise=1 td=$&from
-  meas tran t_bp6_off when v(bp6)=$&half fall=1 td=$&from
-  meas tran t_bn6_on when v(bn6)=$&half rise=1 td=$&from
-  meas tran t_strobe_on when v(strobe)=$&half rise=1 td=$&from
+  meas tran t_p2_off when v(p2)=$&half fall=1 td=$&from
+  meas tran t_p1_on when v(p1)=$&half rise=1 td=$&from
+  meas tran t_strobe_on when v(p1)=$&half rise=1 td=$&from
   meas tran t_tin_off when v(tin)=$&half fall=1 td=$&from
   meas tran t_tinb_off when v(tinb)=$&half rise=1 td=$&from
   meas tran t_tcm_on when v(tcm)=$&half rise=1 td=$&from
   meas tran t_tcmb_on when v(tcmb)=$&half fall=1 td=$&from
-  let missing = (t_bp0_off lt from) + (t_bp0_off gt to) + (t_bn0_on lt from) + (t_bn0_on gt to)
-  let missing = missing + (t_bp6_off lt from) + (t_bp6_off gt to) + (t_bn6_on lt from) + (t_bn6_on gt to)
+  let missing = (t_p2_off lt from) + (t_p2_off gt to) + (t_p1_on lt from) + (t_p1_on gt to)
   let missing = missing + (t_strobe_on lt from) + (t_strobe_on gt to) + (t_tcm_on lt from) + (t_tcm_on gt to)
   if missing gt 0
     let failed = failed + 1
     let cycle_errors = cycle_errors + 1
   end
-  let gap_main_off = t_bn0_on - t_bp0_off
-  let gap_trim_off = t_bn6_on - t_bp6_off
-  let strobe_gap = t_strobe_on - t_bp0_off
+  let gap_main_off = t_p1_on - t_p2_off
+  let strobe_gap = t_strobe_on - t_p2_off
   let gap_top_off = period
   if top_switches gt 0
     let missing = (t_tin_off lt from) + (t_tin_off gt to) + (t_tinb_off lt from) + (t_tinb_off gt to)
@@ -208,12 +188,6 @@ while k le last
   let cycle_gap = gap_main_on
   if gap_main_off lt cycle_gap
     let cycle_gap = gap_main_off
-  end
-  if gap_trim_on lt cycle_gap
-    let cycle_gap = gap_trim_on
-  end
-  if gap_trim_off lt cycle_gap
-    let cycle_gap = gap_trim_off
   end
   if gap_top_on lt cycle_gap
     let cycle_gap = gap_top_on
@@ -249,52 +223,44 @@ while k le last
   let p2_tcm = -999
   let p1_tin = -999
   let p1_tcm = -999
-  let p2_reset = -999
   let p2_resetb = -999
   meas tran p2_bit find v(bit) at=$&t_p2
   meas tran p2_tin find v(tin) at=$&t_p2
   meas tran p2_tcm find v(tcm) at=$&t_p2
   meas tran p1_tin find v(tin) at=$&t_p1
   meas tran p1_tcm find v(tcm) at=$&t_p1
-  meas tran p2_reset find v(reset) at=$&t_p2
   meas tran p2_resetb find v(resetb) at=$&t_p2
-  if (p2_bit lt -900) + (p2_tin lt -900) + (p2_tcm lt -900) + (p1_tin lt -900) + (p1_tcm lt -900) + (p2_reset lt -900) + (p2_resetb lt -900)
+  if (p2_bit lt -900) + (p2_tin lt -900) + (p2_tcm lt -900) + (p1_tin lt -900) + (p1_tcm lt -900) + (p2_resetb lt -900)
     let failed = failed + 1
   end
   let bit_high = p2_bit gt half
   let wrong = abs((p2_tin gt half) - bit_high) + abs((p2_tcm gt half) + bit_high - 1)
   let wrong = wrong + (p1_tin gt half) + (p1_tcm lt half)
   let wrong = wrong + (bit_high eq (top_switches lt 1))
-  let wrong = wrong + (p2_reset gt half) + (p2_resetb lt half)
+  let wrong = wrong + (p2_resetb lt half)
   if wrong gt 0
     let cycle_errors = cycle_errors + 1
   end
 
-  * Check the trim weights in both phases
+  * Check the static trim complements in both phases
   let trim_wrong = 0
-  foreach weight 1 2 3 4 5 6
+  foreach weight 0 1 2 3 4 5
     let enabled = 0
-    if $weight eq 6
+    if $weight eq 5
       let enabled = 1
     end
-    let weight_bp_p2 = -999
-    let weight_bn_p2 = -999
-    let weight_bp_p1 = -999
-    let weight_bn_p1 = -999
-    meas tran weight_bp_p2 find v(bp$weight) at=$&t_p2
-    meas tran weight_bn_p2 find v(bn$weight) at=$&t_p2
-    meas tran weight_bp_p1 find v(bp$weight) at=$&t_p1
-    meas tran weight_bn_p1 find v(bn$weight) at=$&t_p1
-    if (weight_bp_p2 lt -900) + (weight_bn_p2 lt -900) + (weight_bp_p1 lt -900) + (weight_bn_p1 lt -900)
+    let trimb_p2 = -999
+    let trimb_p1 = -999
+    meas tran trimb_p2 find v(trimb$weight) at=$&t_p2
+    meas tran trimb_p1 find v(trimb$weight) at=$&t_p1
+    if (trimb_p2 lt -900) + (trimb_p1 lt -900)
       let failed = failed + 1
     end
-    let trim_wrong = trim_wrong + abs((weight_bp_p2 gt half) - enabled) + abs((weight_bn_p2 gt half) + enabled - 1)
-    let trim_wrong = trim_wrong + (weight_bp_p1 gt half) + (weight_bn_p1 lt half)
+    let trim_wrong = trim_wrong + abs((trimb_p2 gt half) + enabled - 1) + abs((trimb_p1 gt half) + enabled - 1)
   end
   if trim_wrong gt 0
     let cycle_errors = cycle_errors + 1
   end
-
   if cycle_errors gt 0
     let errors = errors + 1
   end

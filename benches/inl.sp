@@ -1,80 +1,21 @@
 * Channel linearity at six DC currents
 
-.param period=976.6n
-.param start=200n
-.param release={start+8*period+period/2}
+* Light every channel alike
 .param photocurrent=50n
+.param neighbour=50n
+.param code=32
+.param channel=0
+.param next_channel=0
+.param change_cycle=1e6
 
-* Supply both rails
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {vddl}
-
-* Feed the references through their source impedance
-Vvref vref_source 0 1.2
-Rvref vref_source vref 100
-Vvcm vcm_source 0 1.3
-Rvcm vcm_source vcm 100
-
-* Decouple both at the pins
-* The packets' bottom-plate edges otherwise stall the timestep on a bare vref node
-XCvref vref 0 cap_cmim w=25u l=25u
-XCvcm vcm 0 cap_cmim w=25u l=25u
-
-* Drive the clock with 2 ns edges
-Vclk clk_source 0 pulse(0 {vdd} {start} 2n 2n {period/2-2n} {period})
-Rclk clk_source clk 1k
-
-* Release rst at the falling clock edge after cycle 8
-Vrst rst_source 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
-Rrst rst_source rst 1k
-
-* Select channel 0 and the mid trim code
-Vsel0 sel0 0 0
-Vsel1 sel1 0 0
-Rsel0 sel0 sel0_pin 1k
-Rsel1 sel1 sel1_pin 1k
-Vtrim_high trim_high 0 {vdd}
-Rtrim0 0 trim0 1k
-Rtrim1 0 trim1 1k
-Rtrim2 0 trim2 1k
-Rtrim3 0 trim3 1k
-Rtrim4 0 trim4 1k
-Rtrim5 trim_high trim5 1k
-
-* Light the selected photodiode and its neighbours alike
-* dpantenna stands for the photodiode, because dantenna leaks 0.56 nA at 105 C
-* At 1.3 V it holds 57.5 fF at -40 C and 61.0 fF at 105 C, and leaks 3.90 and 4.08 pA, mostly gmin
-Xpd0 0 pd0 dpantenna w=10u l=10u
-Xpd1 0 pd1 dpantenna w=10u l=10u
-Xpd2 0 pd2 dpantenna w=10u l=10u
-Xpd3 0 pd3 dpantenna w=10u l=10u
-Ipd0 pd0 0 {photocurrent}
-Ipd1 pd1 0 {photocurrent}
-Ipd2 pd2 0 {photocurrent}
-Ipd3 pd3 0 {photocurrent}
-
-Xchannel avdd 0 dvdd pd0 pd1 pd2 pd3 vref vcm clk rst sel0_pin sel1_pin
-+ trim0 trim1 trim2 trim3 trim4 trim5 bit_l clk_l sel0_l sel1_l rst_l dhow_channel
-
-* Load the outputs with the decimator's flip-flop inputs
-Cbit_l bit_l 0 3f
-Cclk_l clk_l 0 5f
-Csel0_l sel0_l 0 3f
-Csel1_l sel1_l 0 3f
-Crst_l rst_l 0 3f
-
+.include stimulus.sp
 .include ../spice/dhow_channel.spice
-
-* Start the phase, strobe and comparator latches in p1
-.nodeset v(xchannel.xdac.p1)={vdd} v(xchannel.xdac.p1_start)={vdd} v(xchannel.xdac.p2)=0 v(xchannel.xdac.p2_start)=0
-.nodeset v(xchannel.xdac.strobe_q)={vdd} v(xchannel.xdac.strobe_qb)=0
-.nodeset v(xchannel.xcomparator.latch_q)=0 v(xchannel.xcomparator.latch_qb)={vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.bp0) v(xchannel.strobe)
+save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.p2) v(xchannel.p1)
 
 * Run 16 + 32 cycles at each current
 * The step is capped at 5 ns, because longer steps stalled the timestep in the first channel runs
@@ -90,8 +31,8 @@ foreach nanoamps 5 23 41 59 77 95
   let out = v(xchannel.out)
   let vcm = v(vcm)
   let vavdd = i(vavdd)
-  let p2 = v(xchannel.bp0)
-  let strobe = v(xchannel.strobe)
+  let p2 = v(xchannel.p2)
+  let strobe = v(xchannel.p1)
   wrdata channel_{$nanoamps}na.data clk_l bit_l out vcm vavdd p2 strobe
   echo "done $nanoamps nA"
 end

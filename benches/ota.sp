@@ -8,7 +8,7 @@ Integrator loop gain in four switch states
 * Open the loop at the out to int join
 * The inductors carry the closed-loop operating point, with vin held through
 * Cint's DC path, and no signal above 1 Hz; the farad couples the test signal onto int.
-.subckt ota_loop_state avdd avdd_aux high test out int tcm tcmb tin tinb bp0 bp6 bn0 bn6 rst rstb
+.subckt ota_loop_state avdd avdd_aux high test out int tcm tcmb tin tinb bp bn rst rstb
 + vcm_source vref_source
 Lbreak out int 1e12
 Lhold int vin 1e15
@@ -22,8 +22,8 @@ Rvref vref_source vref 100
 Xbias avdd_aux 0 ibias dhow_bias
 
 * Place the integrator at mid trim code
-Xintegrator vin int out vcm vref avdd 0 ibias tcm tcmb tin tinb
-+ bp0 0 0 0 0 0 bp6 bn0 high high high high high bn6 rst rstb dhow_integrator
+Xintegrator vin int out vcm vref avdd 0 ibias tcm tcmb tin tinb bp bn
++ 0 0 0 0 0 high high high high high high 0 rst rstb dhow_integrator
 
 * Load out with the comparator, strobe held low
 Rstrobe strobe 0 1k
@@ -45,19 +45,19 @@ Vtest test 0 dc 0 ac 1
 
 * Run p1: top plates on vcm, bottom plates on vss
 Xp1 avdd_p1 avdd_aux high test out_p1 int_p1 high 0 0 high
-+ 0 0 high high 0 high vcm_source vref_source ota_loop_state
++ 0 high 0 high vcm_source vref_source ota_loop_state
 
 * Run p2 with a zero: top plates on vcm, main and weight 6 on vref
 Xzero avdd_zero avdd_aux high test out_zero int_zero high 0 0 high
-+ high high 0 0 0 high vcm_source vref_source ota_loop_state
++ high 0 0 high vcm_source vref_source ota_loop_state
 
 * Run p2 with a one: top plates on vin, main and weight 6 on vref
 Xone avdd_one avdd_aux high test out_one int_one 0 high high 0
-+ high high 0 0 0 high vcm_source vref_source ota_loop_state
++ high 0 0 high vcm_source vref_source ota_loop_state
 
 * Run reset: as p1 with Cint shorted
 Xreset avdd_reset avdd_aux high test out_reset int_reset high 0 0 high
-+ 0 0 high high high 0 vcm_source vref_source ota_loop_state
++ 0 high high 0 vcm_source vref_source ota_loop_state
 
 * Start every comparator latch in a defined state
 .nodeset v(xp1.xcomparator.latch_q)=0 v(xp1.xcomparator.latch_qb)={vdd}

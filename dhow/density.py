@@ -1,33 +1,4 @@
-"""Ones density of the channel's bit stream
-
-A channel bench writes its waveforms with ngspice's wrdata: a line of column
-names, then one row of numbers per time point. The decimator samples bit_l at
-each rising edge of clk_l; the comparator decides at the clk_l falling edge
-just before it (the strobe). After SETTLE rising edges, COUNT are counted.
-
-Plain count over the N counted decisions b_k:
-
-    d_count = sum(b_k) / N
-
-Residue correction. With s_k = v(out) - v(vcm) at the strobe of decision k,
-one clock period T of the loop gives
-
-    s_{k+1} - s_k = I*T/Cint - b_k*step,        step = packet/Cint
-
-Summed over the N counted cycles, the long-run density, free of the +-1 count,
-is
-
-    d = (sum(b_k) + (s_N - s_0)/step) / N
-
-step comes from the same run, as the least-squares fit of the per-cycle
-differences
-
-    Delta_k = s_{k+1} - s_k = a - step*b_k
-
-and then d = a/step. The fit holds for either sign of the integrator, since a
-and step then change sign together. A window without ones or without zeros
-can't fit step, so it must be given.
-"""
+"""Ones density of the channel's bit stream"""
 
 import dataclasses
 import math
@@ -222,8 +193,11 @@ def count_density(bits):
 def residue_corrected_density(samples_out, bits, step=None):
     """(d, step) with d = (sum(b_k) + (s_N - s_0)/step) / N.
 
-    samples_out holds s_0 .. s_N and bits b_0 .. b_(N-1). Without a given step,
-    step is fitted from Delta_k = a - step*b_k.
+    samples_out holds s_0 .. s_N, the out - vcm residues at the strobes, and bits b_0 .. b_(N-1). One period
+    moves the residue by s_(k+1) - s_k = I*T/Cint - b_k*step with step = packet/Cint, so adding the residue's
+    change to the count removes its +-1. Without a given step, step is the least-squares fit of
+    Delta_k = a - step*b_k; a and step change sign together, so either sign of integrator fits. A window of only
+    ones or only zeros can't fit step.
     """
     s, b = np.asarray(samples_out, float), np.asarray(bits, float)
     if len(b) == 0 or len(s) != len(b) + 1:

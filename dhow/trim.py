@@ -1,38 +1,4 @@
-"""Gain trim of the channel
-
-signoff runs this once per process corner from the project root:
-
-    python3 -m dhow.trim
-
-It reads SIGNOFF_HEADER (the corner's models, options, .temp and .param
-vdd/vddl), SIGNOFF_NETLIST (the integrator's netlist, schematic or extracted)
-and works in SIGNOFF_DIR. The other leaf cells come from spice/dhow_*.spice
-and the channel from spice/dhow_channel.spice.
-
-The trim code is chosen once per process corner at 27 C and 3.3 V, then held:
-
-1. Search. At the corner's models, 27 C and 3.3 V (the corner's logic rail
-   is kept), 90 nA on channel 0, the residue-corrected ones density over 16
-   settling and 32 counted cycles. The packet is P(code) = P0 + code*LSB and
-   the density is I*T/P, so from a density d at a code the wanted code is
-
-       code + round((d/0.9 - 1) * P(code)/LSB)
-
-   clamped to 0..63. The first run is at the mid code 32, a second checks
-   the chosen code unless it is 32, and if that is still more than half a
-   code off, a third tries the next code that way; the closer of the two is
-   kept.
-
-2. Check. At the corner itself, 10 nA and 90 nA with the chosen code, 16
-   settling and 200 counted cycles each, run side by side; the error is the
-   plain count density's distance from I/IFS in % of full scale.
-
-A run that stops with "timestep too small" is run again with the step capped
-at 2 ns instead of 5 ns; a run that stops again fails the bench.
-
-Figures go to stdout as "name = number", progress to stderr. A simulation that
-fails or a figure that can't be made exits non-zero.
-"""
+"""Gain trim of the channel"""
 
 import dataclasses
 import functools
@@ -52,6 +18,7 @@ from dhow.density import (FULL_SCALE, MeasureError, count_density, counted_cycle
 ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "spice"
 CHANNEL = SPICE / "dhow_channel.spice"
+STIMULUS = ROOT / "benches" / "stimulus.sp"
 
 PERIOD = 976.6e-9
 START = 200e-9
@@ -80,70 +47,16 @@ DECK = string.Template("""\
 
 .include $header
 
-.param period=976.6n
-.param start=200n
-.param release={start+8*period+period/2}
+* Light every channel alike
 .param photocurrent=$photocurrent
+.param neighbour=$photocurrent
+.param code=$code
+.param channel=0
+.param next_channel=0
+.param change_cycle=1e6
 
-* Supply both rails
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {vddl}
-
-* Feed the references through their source impedance
-Vvref vref_source 0 1.2
-Rvref vref_source vref 100
-Vvcm vcm_source 0 1.3
-Rvcm vcm_source vcm 100
-
-* Decouple both at the pins
-* The packets' bottom-plate edges otherwise stall the timestep on a bare vref node
-XCvref vref 0 cap_cmim w=25u l=25u
-XCvcm vcm 0 cap_cmim w=25u l=25u
-
-* Drive the clock with 2 ns edges
-Vclk clk_source 0 pulse(0 {vdd} {start} 2n 2n {period/2-2n} {period})
-Rclk clk_source clk 1k
-
-* Release rst at the falling clock edge after cycle 8
-Vrst rst_source 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
-Rrst rst_source rst 1k
-
-* Select channel 0 and trim code $code
-Vsel0 sel0 0 0
-Vsel1 sel1 0 0
-Rsel0 sel0 sel0_pin 1k
-Rsel1 sel1 sel1_pin 1k
-Vtrim_high trim_high 0 {vdd}
-$trim_pins
-
-* Light the selected photodiode and its neighbours
-* dpantenna stands for the photodiode, because dantenna leaks 0.56 nA at 105 C
-* At 1.3 V it holds 57.5 fF at -40 C and 61.0 fF at 105 C, and leaks 3.90 and 4.08 pA, mostly gmin
-Xpd0 0 pd0 dpantenna w=10u l=10u
-Xpd1 0 pd1 dpantenna w=10u l=10u
-Xpd2 0 pd2 dpantenna w=10u l=10u
-Xpd3 0 pd3 dpantenna w=10u l=10u
-Ipd0 pd0 0 {photocurrent}
-Ipd1 pd1 0 {photocurrent}
-Ipd2 pd2 0 {photocurrent}
-Ipd3 pd3 0 {photocurrent}
-
-Xchannel avdd 0 dvdd pd0 pd1 pd2 pd3 vref vcm clk rst sel0_pin sel1_pin
-+ trim0 trim1 trim2 trim3 trim4 trim5 bit_l clk_l sel0_l sel1_l rst_l dhow_channel
-
-* Load the outputs with the decimator's flip-flop inputs
-Cbit_l bit_l 0 3f
-Cclk_l clk_l 0 5f
-Csel0_l sel0_l 0 3f
-Csel1_l sel1_l 0 3f
-Crst_l rst_l 0 3f
-
+.include $stimulus
 $cells
-
-* Start the phase, strobe and comparator latches in p1
-.nodeset v(xchannel.xdac.p1)={vdd} v(xchannel.xdac.p1_start)={vdd} v(xchannel.xdac.p2)=0 v(xchannel.xdac.p2_start)=0
-.nodeset v(xchannel.xdac.strobe_q)={vdd} v(xchannel.xdac.strobe_qb)=0
-.nodeset v(xchannel.xcomparator.latch_q)=0 v(xchannel.xcomparator.latch_qb)={vdd}
 
 .control
 set num_threads=1
@@ -274,16 +187,6 @@ def leaf_files(netlist_text):
     return files
 
 
-def trim_pins(code):
-    """The trim pins' resistors: bit n of code ties trim<n> to trim_high, else to ground."""
-    check_code(code)
-    lines = []
-    for bit in range(TRIM_BITS):
-        source = "trim_high" if code >> bit & 1 else "0"
-        lines.append(f"Rtrim{bit} {source} trim{bit} 1k")
-    return "\n".join(lines)
-
-
 def stop_time(count):
     """150 ns past the start of cycle SETTLE + count, after the strobe closing the last counted cycle."""
     return START + (SETTLE + count) * PERIOD + 150e-9
@@ -294,8 +197,8 @@ def deck(header, cells, photocurrent, code, count, data, step_cap_ns):
         header=header,
         current_na=f"{photocurrent * 1e9:g}",
         photocurrent=f"{photocurrent * 1e9:g}n",
-        code=code,
-        trim_pins=trim_pins(code),
+        code=check_code(code),
+        stimulus=STIMULUS,
         cells="\n".join(f".include {path}" for path in cells),
         stop=f"{stop_time(count) * 1e6:.4f}u",
         data=data,
@@ -398,6 +301,11 @@ def existing(name):
 
 
 def trim():
+    """Figures of the trim at one process corner, from the runs signoff's header allows.
+
+    The code is searched for at the corner's models, 27 C and 3.3 V, 90 nA, from the residue-corrected density of
+    16 + 32 cycles, then checked at the corner itself at 10 and 90 nA over 16 + 200 cycles by the plain count.
+    """
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     if not folder.is_dir():
         raise TrimError(f"SIGNOFF_DIR names {folder}, which is no folder")

@@ -1,7 +1,7 @@
 * Switched-capacitor integrator core
 
 .subckt dhow_integrator vin int out vcm vref avdd vss ibias tcm tcmb tin tinb
-+ bp0 bp1 bp2 bp3 bp4 bp5 bp6 bn0 bn1 bn2 bn3 bn4 bn5 bn6 rst rstb
++ bp bn trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 rst rstb
 
 * Take the reference current
 * One unit is w=2u l=4u at 1 uA, shared by every PMOS current source
@@ -65,23 +65,25 @@ XMtop_vin_p top tinb vin avdd sg13_hv_pmos w=0.5u l=0.45u
 * Hold the main packet
 * 6.055 um square, 55.96 fF; with weight 6 it gives 82.2 fF at mid code
 XCdac0 top bottom0 cap_cmim w=6.055u l=6.055u
-XMbottom0_ref bottom0 bp0 vref vss sg13_hv_nmos w=1u l=0.45u
-XMbottom0_vss bottom0 bn0 vss vss sg13_hv_nmos w=1u l=0.45u
+* One switch pair drives every enabled weight too, up to 108 fF; 1 um settles it in about 1 ns
+XMbottom0_ref bottom0 bp vref vss sg13_hv_nmos w=1u l=0.45u
+XMbottom0_vss bottom0 bn vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Trim weight 1, one LSB
+* Static switches join an enabled weight to the main bottom plate and hold a disabled one on vss
 * Three 2.466 fF units in series give 0.822 fF, below the 1.30 um2 minimum of one device
 XCdac1a top chain1a cap_cmim w=1.23u l=1.23u
 XCdac1b chain1a chain1b cap_cmim w=1.23u l=1.23u
 XCdac1c chain1b bottom1 cap_cmim w=1.23u l=1.23u
-XMbottom1_ref bottom1 bp1 vref vss sg13_hv_nmos w=0.5u l=0.45u
-XMbottom1_vss bottom1 bn1 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom1_join bottom1 trim0 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom1_vss bottom1 trimb0 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 2, two LSB
 * Two 3.274 fF units in series give 1.637 fF
 XCdac2a top chain2 cap_cmim w=1.425u l=1.425u
 XCdac2b chain2 bottom2 cap_cmim w=1.425u l=1.425u
-XMbottom2_ref bottom2 bp2 vref vss sg13_hv_nmos w=0.5u l=0.45u
-XMbottom2_vss bottom2 bn2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom2_join bottom2 trim1 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom2_vss bottom2 trimb1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Reset the chains' inner nodes to vcm
 * They float in use, so rst gives them a defined charge
@@ -95,26 +97,26 @@ XMchain2_p chain2 rstb vcm avdd sg13_hv_pmos w=0.5u l=0.45u
 * Trim weight 3, four LSB
 * 1.425 um square, 3.274 fF
 XCdac3 top bottom3 cap_cmim w=1.425u l=1.425u
-XMbottom3_ref bottom3 bp3 vref vss sg13_hv_nmos w=0.5u l=0.45u
-XMbottom3_vss bottom3 bn3 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom3_join bottom3 trim2 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom3_vss bottom3 trimb2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 4, eight LSB
 * 2.04 um square, 6.569 fF
 XCdac4 top bottom4 cap_cmim w=2.04u l=2.04u
-XMbottom4_ref bottom4 bp4 vref vss sg13_hv_nmos w=0.5u l=0.45u
-XMbottom4_vss bottom4 bn4 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom4_join bottom4 trim3 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom4_vss bottom4 trimb3 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 5, 16 LSB
 * 2.905 um square, 13.12 fF
 XCdac5 top bottom5 cap_cmim w=2.905u l=2.905u
-XMbottom5_ref bottom5 bp5 vref vss sg13_hv_nmos w=0.5u l=0.45u
-XMbottom5_vss bottom5 bn5 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom5_join bottom5 trim4 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom5_vss bottom5 trimb4 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 6, 32 LSB
 * 4.13 um square, 26.24 fF
 XCdac6 top bottom6 cap_cmim w=4.13u l=4.13u
-XMbottom6_ref bottom6 bp6 vref vss sg13_hv_nmos w=0.5u l=0.45u
-XMbottom6_vss bottom6 bn6 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom6_join bottom6 trim5 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
+XMbottom6_vss bottom6 trimb5 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Add estimated wire loads, removed once drawn
 Cw_vin vin vss 5f

@@ -96,7 +96,7 @@ def test_a_code_outside_the_range_fails(code):
     with pytest.raises(trim.TrimError):
         trim.wanted_code(code, TARGET, TARGET)
     with pytest.raises(trim.TrimError):
-        trim.trim_pins(code)
+        trim.deck("header.spice", [], 90e-9, code, trim.SEARCH_COUNT, "run.data", 5)
 
 
 def test_a_failed_run_stops_the_search():
@@ -114,11 +114,16 @@ def test_missing_waveforms_fail(tmp_path):
         trim.densities(tmp_path, run, 1.2)
 
 
-def test_trim_pins_follow_the_code():
-    pins = trim.trim_pins(37).split("\n")
-    print("\n".join(pins))
-    assert pins == ["Rtrim0 trim_high trim0 1k", "Rtrim1 0 trim1 1k", "Rtrim2 trim_high trim2 1k",
-                    "Rtrim3 0 trim3 1k", "Rtrim4 0 trim4 1k", "Rtrim5 trim_high trim5 1k"]
+def test_the_deck_sets_its_parameters_around_the_shared_stimulus():
+    text = trim.deck("header.spice", [Path("cells.spice")], 90e-9, 37, trim.SEARCH_COUNT, "run.data", 2)
+    print(text)
+    assert ".param photocurrent=90n\n" in text
+    assert ".param neighbour=90n\n" in text
+    assert ".param code=37\n" in text
+    assert f".include {trim.STIMULUS}\n" in text
+    assert ".include cells.spice\n" in text
+    assert "tran 20n 47.2268u 0 2n" in text
+    assert "Vclk" not in text and "Xchannel" not in text
 
 
 def test_header_moves_to_the_trim_conditions():
