@@ -7,7 +7,7 @@ CONFIG := signoff/dhow_column.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: bench test unit signoff pending budget model layout decim datasheet
+.PHONY: bench test unit signoff pending gds crossings budget model layout decim datasheet
 
 # Run the whole channel at one corner
 bench:
@@ -20,7 +20,7 @@ unit:
 	@echo "running the unit tests"
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: gds
 	@status=0; for config in $(CONFIGS); do \
 	  echo "running signoff on $$config"; \
 	  signoff run $$config || status=1; \
@@ -32,7 +32,28 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# Run the block benches at the crossings, outside CI
+crossings: gds
+	@$(PYTHON) -m dhow.crossings
+
+# Draw the integrator core, then plot it
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+gds:
+	@mkdir -p build/layout
+	@rm -f build/layout/dhow_integrator.gds
+	@echo "drawing dhow_integrator into build/layout"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/dhow_integrator.tcl > build/layout/magic.log 2>&1 || \
+	  { cat build/layout/magic.log; echo "error: magic failed" >&2; exit 1; }
+	@! grep -q "^Error" build/layout/magic.log && test -s build/layout/dhow_integrator.gds || \
+	  { cat build/layout/magic.log; echo "error: no GDS written" >&2; exit 1; }
+
+layout: gds
+	@echo "plotting doc/dhow_integrator.png"
+	@$(PYTHON_EXE) layout/plot.py build/layout/dhow_integrator.gds doc/dhow_integrator.png
+
 # Parts not built yet
-budget model layout decim datasheet:
+budget model decim datasheet:
 	@echo "error: 'make $@' is not built yet; it is listed in signoff/pending" >&2
 	@exit 1

@@ -49,8 +49,83 @@ XMbias_pcascode_sink pcascode nbias vss vss sg13_hv_nmos w=2u l=4u
 XMbias_pcascode pcascode pcascode avdd avdd sg13_hv_pmos w=1u l=5u
 
 * Integrate on Cint
-* 12.85 um square, 249.8 fF
-XCint vin int cap_cmim w=12.85u l=12.85u
+* 76 units of 1.16 x 1.75 um, 3.278 fF each: 249.1 fF
+XCint_1 vin int cap_cmim w=1.16u l=1.75u
+XCint_2 vin int cap_cmim w=1.16u l=1.75u
+XCint_3 vin int cap_cmim w=1.16u l=1.75u
+XCint_4 vin int cap_cmim w=1.16u l=1.75u
+XCint_5 vin int cap_cmim w=1.16u l=1.75u
+XCint_6 vin int cap_cmim w=1.16u l=1.75u
+XCint_7 vin int cap_cmim w=1.16u l=1.75u
+XCint_8 vin int cap_cmim w=1.16u l=1.75u
+XCint_9 vin int cap_cmim w=1.16u l=1.75u
+XCint_10 vin int cap_cmim w=1.16u l=1.75u
+XCint_11 vin int cap_cmim w=1.16u l=1.75u
+XCint_12 vin int cap_cmim w=1.16u l=1.75u
+XCint_13 vin int cap_cmim w=1.16u l=1.75u
+XCint_14 vin int cap_cmim w=1.16u l=1.75u
+XCint_15 vin int cap_cmim w=1.16u l=1.75u
+XCint_16 vin int cap_cmim w=1.16u l=1.75u
+XCint_17 vin int cap_cmim w=1.16u l=1.75u
+XCint_18 vin int cap_cmim w=1.16u l=1.75u
+XCint_19 vin int cap_cmim w=1.16u l=1.75u
+XCint_20 vin int cap_cmim w=1.16u l=1.75u
+XCint_21 vin int cap_cmim w=1.16u l=1.75u
+XCint_22 vin int cap_cmim w=1.16u l=1.75u
+XCint_23 vin int cap_cmim w=1.16u l=1.75u
+XCint_24 vin int cap_cmim w=1.16u l=1.75u
+XCint_25 vin int cap_cmim w=1.16u l=1.75u
+XCint_26 vin int cap_cmim w=1.16u l=1.75u
+XCint_27 vin int cap_cmim w=1.16u l=1.75u
+XCint_28 vin int cap_cmim w=1.16u l=1.75u
+XCint_29 vin int cap_cmim w=1.16u l=1.75u
+XCint_30 vin int cap_cmim w=1.16u l=1.75u
+XCint_31 vin int cap_cmim w=1.16u l=1.75u
+XCint_32 vin int cap_cmim w=1.16u l=1.75u
+XCint_33 vin int cap_cmim w=1.16u l=1.75u
+XCint_34 vin int cap_cmim w=1.16u l=1.75u
+XCint_35 vin int cap_cmim w=1.16u l=1.75u
+XCint_36 vin int cap_cmim w=1.16u l=1.75u
+XCint_37 vin int cap_cmim w=1.16u l=1.75u
+XCint_38 vin int cap_cmim w=1.16u l=1.75u
+XCint_39 vin int cap_cmim w=1.16u l=1.75u
+XCint_40 vin int cap_cmim w=1.16u l=1.75u
+XCint_41 vin int cap_cmim w=1.16u l=1.75u
+XCint_42 vin int cap_cmim w=1.16u l=1.75u
+XCint_43 vin int cap_cmim w=1.16u l=1.75u
+XCint_44 vin int cap_cmim w=1.16u l=1.75u
+XCint_45 vin int cap_cmim w=1.16u l=1.75u
+XCint_46 vin int cap_cmim w=1.16u l=1.75u
+XCint_47 vin int cap_cmim w=1.16u l=1.75u
+XCint_48 vin int cap_cmim w=1.16u l=1.75u
+XCint_49 vin int cap_cmim w=1.16u l=1.75u
+XCint_50 vin int cap_cmim w=1.16u l=1.75u
+XCint_51 vin int cap_cmim w=1.16u l=1.75u
+XCint_52 vin int cap_cmim w=1.16u l=1.75u
+XCint_53 vin int cap_cmim w=1.16u l=1.75u
+XCint_54 vin int cap_cmim w=1.16u l=1.75u
+XCint_55 vin int cap_cmim w=1.16u l=1.75u
+XCint_56 vin int cap_cmim w=1.16u l=1.75u
+XCint_57 vin int cap_cmim w=1.16u l=1.75u
+XCint_58 vin int cap_cmim w=1.16u l=1.75u
+XCint_59 vin int cap_cmim w=1.16u l=1.75u
+XCint_60 vin int cap_cmim w=1.16u l=1.75u
+XCint_61 vin int cap_cmim w=1.16u l=1.75u
+XCint_62 vin int cap_cmim w=1.16u l=1.75u
+XCint_63 vin int cap_cmim w=1.16u l=1.75u
+XCint_64 vin int cap_cmim w=1.16u l=1.75u
+XCint_65 vin int cap_cmim w=1.16u l=1.75u
+XCint_66 vin int cap_cmim w=1.16u l=1.75u
+XCint_67 vin int cap_cmim w=1.16u l=1.75u
+XCint_68 vin int cap_cmim w=1.16u l=1.75u
+XCint_69 vin int cap_cmim w=1.16u l=1.75u
+XCint_70 vin int cap_cmim w=1.16u l=1.75u
+XCint_71 vin int cap_cmim w=1.16u l=1.75u
+XCint_72 vin int cap_cmim w=1.16u l=1.75u
+XCint_73 vin int cap_cmim w=1.16u l=1.75u
+XCint_74 vin int cap_cmim w=1.16u l=1.75u
+XCint_75 vin int cap_cmim w=1.16u l=1.75u
+XCint_76 vin int cap_cmim w=1.16u l=1.75u
 
 * Reset across Cint
 XMreset_n int rst vin vss sg13_hv_nmos w=0.5u l=0.45u
@@ -63,25 +138,43 @@ XMtop_vin_n top tin vin vss sg13_hv_nmos w=0.5u l=0.45u
 XMtop_vin_p top tinb vin avdd sg13_hv_pmos w=0.5u l=0.45u
 
 * Hold the main packet
-* 6.055 um square, 55.96 fF; with weight 6 it gives 82.2 fF at mid code
-XCdac0 top bottom0 cap_cmim w=6.055u l=6.055u
+* 16 units of 1.18 x 1.64 um, 3.128 fF each: 50.05 fF. With weight 6 and the coupling
+* drawn from top to bottom0 and bottom6 they give the 82.2 fF mid-code packet.
+XCdac0_1 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_2 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_3 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_4 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_5 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_6 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_7 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_8 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_9 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_10 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_11 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_12 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_13 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_14 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_15 top bottom0 cap_cmim w=1.18u l=1.64u
+XCdac0_16 top bottom0 cap_cmim w=1.18u l=1.64u
 * One switch pair drives every enabled weight too, up to 108 fF; 1 um settles it in about 1 ns
 XMbottom0_ref bottom0 bp vref vss sg13_hv_nmos w=1u l=0.45u
 XMbottom0_vss bottom0 bn vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Trim weight 1, one LSB
 * Static switches join an enabled weight to the main bottom plate and hold a disabled one on vss
-* Three 2.466 fF units in series give 0.822 fF, below the 1.30 um2 minimum of one device
-XCdac1a top chain1a cap_cmim w=1.23u l=1.23u
-XCdac1b chain1a chain1b cap_cmim w=1.23u l=1.23u
-XCdac1c chain1b bottom1 cap_cmim w=1.23u l=1.23u
+* Three 1.56 um square units of 3.900 fF in series, 1.300 fF; the chain nodes' drawn load
+* brings them to about 0.82 fF, less than one device of the 1.30 um2 minimum gives
+XCdac1a top chain1a cap_cmim w=1.56u l=1.56u
+XCdac1b chain1a chain1b cap_cmim w=1.56u l=1.56u
+XCdac1c chain1b bottom1 cap_cmim w=1.56u l=1.56u
 XMbottom1_join bottom1 trim0 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
 XMbottom1_vss bottom1 trimb0 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 2, two LSB
-* Two 3.274 fF units in series give 1.637 fF
-XCdac2a top chain2 cap_cmim w=1.425u l=1.425u
-XCdac2b chain2 bottom2 cap_cmim w=1.425u l=1.425u
+* Two 1.54 x 1.94 um units of 4.760 fF in series, 2.380 fF; the chain node's drawn load
+* brings them to about 1.64 fF
+XCdac2a top chain2 cap_cmim w=1.54u l=1.94u
+XCdac2b chain2 bottom2 cap_cmim w=1.54u l=1.94u
 XMbottom2_join bottom2 trim1 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
 XMbottom2_vss bottom2 trimb1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
@@ -95,33 +188,38 @@ XMchain2_n chain2 rst vcm vss sg13_hv_nmos w=0.5u l=0.45u
 XMchain2_p chain2 rstb vcm avdd sg13_hv_pmos w=0.5u l=0.45u
 
 * Trim weight 3, four LSB
-* 1.425 um square, 3.274 fF
-XCdac3 top bottom3 cap_cmim w=1.425u l=1.425u
+* One unit of 1.14 x 1.58 um, 2.919 fF; 3.29 fF with its drawn coupling to top
+XCdac3 top bottom3 cap_cmim w=1.14u l=1.58u
 XMbottom3_join bottom3 trim2 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
 XMbottom3_vss bottom3 trimb2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 4, eight LSB
-* 2.04 um square, 6.569 fF
-XCdac4 top bottom4 cap_cmim w=2.04u l=2.04u
+* Two units, 5.839 fF; 6.53 fF with their drawn coupling to top
+XCdac4_1 top bottom4 cap_cmim w=1.14u l=1.58u
+XCdac4_2 top bottom4 cap_cmim w=1.14u l=1.58u
 XMbottom4_join bottom4 trim3 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
 XMbottom4_vss bottom4 trimb3 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 5, 16 LSB
-* 2.905 um square, 13.12 fF
-XCdac5 top bottom5 cap_cmim w=2.905u l=2.905u
+* Four units, 11.68 fF; 13.2 fF with their drawn coupling to top
+XCdac5_1 top bottom5 cap_cmim w=1.14u l=1.58u
+XCdac5_2 top bottom5 cap_cmim w=1.14u l=1.58u
+XCdac5_3 top bottom5 cap_cmim w=1.14u l=1.58u
+XCdac5_4 top bottom5 cap_cmim w=1.14u l=1.58u
 XMbottom5_join bottom5 trim4 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
 XMbottom5_vss bottom5 trimb4 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 6, 32 LSB
-* 4.13 um square, 26.24 fF
-XCdac6 top bottom6 cap_cmim w=4.13u l=4.13u
+* Eight units, 23.36 fF; 26.4 fF with their drawn coupling to top
+XCdac6_1 top bottom6 cap_cmim w=1.14u l=1.58u
+XCdac6_2 top bottom6 cap_cmim w=1.14u l=1.58u
+XCdac6_3 top bottom6 cap_cmim w=1.14u l=1.58u
+XCdac6_4 top bottom6 cap_cmim w=1.14u l=1.58u
+XCdac6_5 top bottom6 cap_cmim w=1.14u l=1.58u
+XCdac6_6 top bottom6 cap_cmim w=1.14u l=1.58u
+XCdac6_7 top bottom6 cap_cmim w=1.14u l=1.58u
+XCdac6_8 top bottom6 cap_cmim w=1.14u l=1.58u
 XMbottom6_join bottom6 trim5 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
 XMbottom6_vss bottom6 trimb5 vss vss sg13_hv_nmos w=0.5u l=0.45u
-
-* Add estimated wire loads, removed once drawn
-Cw_vin vin vss 5f
-Cw_out out vss 10f
-Cw_int int vss 5f
-Cw_top top vss 8f
 
 .ends dhow_integrator
