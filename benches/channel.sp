@@ -9,11 +9,12 @@
 .param change_cycle=1e6
 
 .include stimulus.sp
+.include modulator.sp
 .include ../spice/dhow_channel.spice
 
 .control
 set num_threads=1
-save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.p2) v(xchannel.p1)
+save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.p2) v(xchannel.strobe)
 
 * Stop every 24 cycles to report progress
 let period = 976.6n
@@ -42,7 +43,7 @@ let out = v(xchannel.out)
 let vcm = v(vcm)
 let vavdd = i(vavdd)
 let p2 = v(xchannel.p2)
-let strobe = v(xchannel.p1)
+let strobe = v(xchannel.strobe)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.data clk_l bit_l out vcm vavdd p2 strobe

@@ -21,7 +21,7 @@ Vavdd avdd 0 {vdd}
 Vhalf half 0 {vdd/2}
 
 * Generate phases and switch drives
-Xdac clk bit bit_b rst trim_low trim_low trim_low trim_low trim_low trim_high p1 p2 tcm tcmb tin tinb
+Xdac clk bit bit_b rst trim_low trim_low trim_low trim_low trim_low trim_high p1 p2 strobe tcm tcmb tin tinb
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 resetb avdd_dac 0 dhow_dac
 
 * Decide ones and zeros in pairs, changing inp during p2
@@ -29,7 +29,7 @@ Vinp inp_source 0 pulse({1.3+10m} {1.3-10m} {start+0.25*period} 2n 2n {2*period-
 Vinn inn_source 0 1.3
 Rinp inp_source inp 10k
 Rinn inn_source inn 10k
-Xcomparator inp inn p1 bit bit_b avdd 0 dhow_comparator
+Xcomparator inp inn strobe bit bit_b avdd 0 dhow_comparator
 
 * Bias the integrator
 Xbias avdd 0 ibias dhow_bias
@@ -54,7 +54,7 @@ Xintegrator vin vin out vcm vref avdd 0 ibias tcm tcmb tin tinb p2 p1
 
 .control
 set num_threads=1
-save v(half) v(bit) v(p1) v(p2) v(tcm) v(tcmb) v(tin) v(tinb) v(rst) v(resetb)
+save v(half) v(bit) v(p1) v(p2) v(strobe) v(tcm) v(tcmb) v(tin) v(tinb) v(rst) v(resetb)
 + v(trimb0) v(trimb1) v(trimb2) v(trimb3) v(trimb4) v(trimb5) i(Vavdd_dac)
 tran 0.1n 11.83u 0 0.2n
 
@@ -108,7 +108,7 @@ while k le last
   let t_tinb_on = -1
   meas tran t_p1_off when v(p1)=$&half fall=1 td=$&from
   meas tran t_p2_on when v(p2)=$&half rise=1 td=$&from
-  meas tran t_strobe_off when v(p1)=$&half fall=1 td=$&from
+  meas tran t_strobe_off when v(strobe)=$&half fall=1 td=$&from
   meas tran t_tcm_off when v(tcm)=$&half fall=1 td=$&from
   meas tran t_tcmb_off when v(tcmb)=$&half rise=1 td=$&from
   meas tran t_tin_on when v(tin)=$&half rise=1 td=$&from
@@ -152,7 +152,7 @@ while k le last
   let t_tcmb_on = -1
   meas tran t_p2_off when v(p2)=$&half fall=1 td=$&from
   meas tran t_p1_on when v(p1)=$&half rise=1 td=$&from
-  meas tran t_strobe_on when v(p1)=$&half rise=1 td=$&from
+  meas tran t_strobe_on when v(strobe)=$&half rise=1 td=$&from
   meas tran t_tin_off when v(tin)=$&half fall=1 td=$&from
   meas tran t_tinb_off when v(tinb)=$&half rise=1 td=$&from
   meas tran t_tcm_on when v(tcm)=$&half rise=1 td=$&from

@@ -9,11 +9,12 @@
 .param change_cycle=1e6
 
 .include stimulus.sp
+.include modulator.sp
 .include ../spice/dhow_channel.spice
 
 .control
 set num_threads=1
-save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.p2) v(xchannel.p1)
+save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.p2) v(xchannel.strobe)
 * Cap the step at 5 ns, because longer steps stalled the timestep in the first channel runs
 tran 20n 113.7u 0 5n
 
@@ -24,7 +25,7 @@ let out = v(xchannel.out)
 let vcm = v(vcm)
 let vavdd = i(vavdd)
 let p2 = v(xchannel.p2)
-let strobe = v(xchannel.p1)
+let strobe = v(xchannel.strobe)
 set wr_singlescale
 set wr_vecnames
 wrdata dark.data clk_l bit_l out vcm vavdd p2 strobe

@@ -12,11 +12,12 @@
 .param change_cycle=18
 
 .include stimulus.sp
+.include whole_channel.sp
 .include ../spice/dhow_channel.spice
 
 .control
 set num_threads=1
-save v(xchannel.out) v(vcm)
+save v(xchannel.xmodulator.out) v(vcm) v(sel0_l) v(rst_l) v(dvdd)
 * Cap the step at 5 ns, because longer steps stalled the timestep in the first channel runs
 tran 20n 27.3u 0 5n
 
@@ -27,7 +28,7 @@ let change_cycle = 18
 let t_before = start + (change_cycle - 1) * period + period/2 - 5n
 let out_low = -999
 let vcm_level = -999
-meas tran out_low find v(xchannel.out) at=$&t_before
+meas tran out_low find v(xchannel.xmodulator.out) at=$&t_before
 meas tran vcm_level find v(vcm) at=$&t_before
 let out_low_v = out_low
 let out_low_margin_v = vcm_level - out_low
@@ -40,7 +41,7 @@ let k = change_cycle
 while k lt change_cycle + 9
   let t_decide = start + k * period + period/2 - 5n
   let out_k = -999
-  meas tran out_k find v(xchannel.out) at=$&t_decide
+  meas tran out_k find v(xchannel.xmodulator.out) at=$&t_decide
   if out_k lt -900
     let failed = failed + 1
   end
@@ -50,11 +51,29 @@ while k lt change_cycle + 9
   let k = k + 1
 end
 
+* Time the select and reset handed to the decimator
+let change = start + change_cycle * period + period/4
+let release = start + change_cycle * period + period/2
+let half_dvdd = v(dvdd)[0] / 2
+let sel_l_rise = -1
+let rst_l_rise = -1
+let rst_l_fall = -1
+meas tran sel_l_rise when v(sel0_l)=$&half_dvdd rise=1 from=$&change
+meas tran rst_l_rise when v(rst_l)=$&half_dvdd rise=1 from=$&change
+meas tran rst_l_fall when v(rst_l)=$&half_dvdd fall=1 from=$&release
+let failed = failed + (sel_l_rise lt change) + (rst_l_rise lt change) + (rst_l_fall lt release)
+let sel_l_delay_ns = (sel_l_rise - change) * 1e9
+let rst_l_delay_ns = (rst_l_rise - change) * 1e9
+let rst_l_release_ns = (rst_l_fall - release) * 1e9
+
 * Report only when every measure succeeded
 if failed eq 0
   echo "out_low_v = $&out_low_v"
   echo "out_low_margin_v = $&out_low_margin_v"
   echo "recovery_cycles = $&recovery_cycles"
+  echo "sel_l_delay_ns = $&sel_l_delay_ns"
+  echo "rst_l_delay_ns = $&rst_l_delay_ns"
+  echo "rst_l_release_ns = $&rst_l_release_ns"
 else
   echo "$&failed measures failed; no figures reported"
 end

@@ -9,13 +9,14 @@
 .param change_cycle=1e6
 
 .include stimulus.sp
+.include modulator.sp
 .include ../spice/dhow_channel.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.p2) v(xchannel.p1)
+save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.p2) v(xchannel.strobe)
 
 * Run 16 + 32 cycles at each current
 * The step is capped at 5 ns, because longer steps stalled the timestep in the first channel runs
@@ -32,7 +33,7 @@ foreach nanoamps 5 23 41 59 77 95
   let vcm = v(vcm)
   let vavdd = i(vavdd)
   let p2 = v(xchannel.p2)
-  let strobe = v(xchannel.p1)
+  let strobe = v(xchannel.strobe)
   wrdata channel_{$nanoamps}na.data clk_l bit_l out vcm vavdd p2 strobe
   echo "done $nanoamps nA"
 end

@@ -68,7 +68,6 @@ Xreset avdd_reset avdd_aux high test out_reset int_reset high 0 0 high
 .control
 set num_threads=1
 save out_p1 int_p1 out_zero int_zero out_one int_one out_reset int_reset
-+ xp1.vin xzero.vin xone.vin xreset.vin
 + i(vavdd_p1) i(vavdd_zero) i(vavdd_one) i(vavdd_reset)
 
 * Report the operating points
@@ -77,13 +76,10 @@ op
 let iavdd_ua = -1
 foreach state p1 zero one reset
   let vout = -1
-  let vvin = -1
   let iavdd_state = -1
   let vout = v(out_{$state})
-  let vvin = v(x{$state}.vin)
   let iavdd_state = -i(vavdd_{$state})*1e6
   echo "vout_$state = $&vout"
-  echo "vin_$state = $&vvin"
   echo "iavdd_ua_$state = $&iavdd_state"
   if iavdd_state gt iavdd_ua
     let iavdd_ua = iavdd_state

@@ -1,14 +1,14 @@
 * Channel stimulus
 
-* Each bench sets photocurrent, neighbour, code, channel, next_channel and change_cycle before including this file.
-* A quarter period after clk rises in cycle change_cycle, sel moves to next_channel and rst rises with it, and rst
-* falls again at the falling clk edge of the next cycle, as the README's sequencing rule asks.
+* Each bench sets photocurrent, neighbour, code, channel, next_channel and change_cycle before including this file,
+* and then instantiates the channel as Xchannel. A quarter period after clk rises in cycle change_cycle, sel moves to
+* next_channel and rst rises with it, and rst falls again at the next falling clk edge, as the README's rule asks.
 
 .param period=976.6n
 .param start=200n
 .param release={start+8*period+period/2}
 .param change={start+change_cycle*period+period/4}
-.param change_release={start+(change_cycle+1)*period+period/2}
+.param change_release={start+change_cycle*period+period/2}
 
 * Supply both rails
 Vavdd avdd 0 {vdd}
@@ -67,14 +67,3 @@ Ipd0 pd0 0 {photocurrent}
 Ipd1 pd1 0 {neighbour}
 Ipd2 pd2 0 {neighbour}
 Ipd3 pd3 0 {neighbour}
-
-Xchannel avdd 0 dvdd pd0 pd1 pd2 pd3 vref vcm clk rst sel0_pin sel1_pin
-+ trim0 trim1 trim2 trim3 trim4 trim5 bit_l clk_l dhow_modulator
-
-* Load the outputs with the decimator's flip-flop inputs
-Cbit_l bit_l 0 3f
-Cclk_l clk_l 0 5f
-
-* Start the phase and comparator latches in p1
-.nodeset v(xchannel.p1)={vdd} v(xchannel.xdac.p1_start)={vdd} v(xchannel.p2)=0 v(xchannel.xdac.p2_start)=0
-.nodeset v(xchannel.xcomparator.latch_q)=0 v(xchannel.xcomparator.latch_qb)={vdd}

@@ -18,8 +18,8 @@ POLL_SECONDS = 5
 
 
 def progress_lines():
-    """Progress lines the channel deck has written so far, from the newest run log."""
-    logs = sorted(RUNS.glob("spec/channel/*/run.log"), key=lambda path: path.stat().st_mtime)
+    """Progress lines the channel deck has written so far, from the newest ngspice log."""
+    logs = sorted(RUNS.glob("spec/channel/*/channel*.log"), key=lambda path: path.stat().st_mtime)
     if not logs:
         return []
     return PROGRESS.findall(logs[-1].read_text(errors="replace"))

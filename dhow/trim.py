@@ -1,17 +1,14 @@
 """Gain trim of the channel"""
 
-import dataclasses
 import functools
 import math
 import os
 import re
-import signal
 import string
-import subprocess
 import sys
 from pathlib import Path
-from typing import Callable
 
+from dhow.ngspice import Run, SimulationError, simulate
 from dhow.density import (FULL_SCALE, MeasureError, count_density, counted_cycles, load_waveforms,
                           residue_corrected_density, residues)
 
@@ -19,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "spice"
 CHANNEL = SPICE / "dhow_channel.spice"
 STIMULUS = ROOT / "benches" / "stimulus.sp"
+MODULATOR = ROOT / "benches" / "modulator.sp"
 
 PERIOD = 976.6e-9
 START = 200e-9
@@ -33,9 +31,6 @@ TOP_CODE = 63
 TRIM_BITS = 6
 SEARCH_RUNS = 4
 OVERLOAD_STEP = 16
-
-STEP_CAPS_NS = (5, 2)
-STALL = re.compile(r"timestep too small", re.I)
 
 TRIM_CURRENT = 90e-9
 LOW_CURRENT = 10e-9
@@ -56,6 +51,7 @@ DECK = string.Template("""\
 .param change_cycle=1e6
 
 .include $stimulus
+.include $modulator
 $cells
 
 .control
@@ -75,12 +71,6 @@ wrdata $data clk_l bit_l out vcm
 .endc
 .end
 """)
-
-# Spot failed runs in logs
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted|singular matrix|could not find|"
-                     r"unable to open|undefined parameter|too (few|many) parameters|no such command|nodeset on non-existent node",
-                     re.I | re.M)
-
 
 class TrimError(RuntimeError):
     """A run or an input that can't give a trim code or a figure."""
@@ -199,76 +189,12 @@ def deck(header, cells, photocurrent, code, count, data, step_cap_ns):
         photocurrent=f"{photocurrent * 1e9:g}n",
         code=check_code(code),
         stimulus=STIMULUS,
+        modulator=MODULATOR,
         cells="\n".join(f".include {path}" for path in cells),
         stop=f"{stop_time(count) * 1e6:.4f}u",
         data=data,
         step_cap_ns=f"{step_cap_ns:g}",
     )
-
-
-@dataclasses.dataclass
-class Run:
-    """One ngspice run: its name in the run folder, its deck at a step cap in ns, and the counted cycles it holds.
-
-    cpu adds up every try; step_cap_ns is the cap of the try that ran through.
-    """
-
-    name: str
-    deck: Callable[[float], str]
-    count: int
-    cpu: float = 0.0
-    step_cap_ns: float = STEP_CAPS_NS[0]
-
-
-def start(folder, run, step_cap_ns):
-    """Write the run's deck at step_cap_ns and start ngspice on it."""
-    run.step_cap_ns = step_cap_ns
-    (folder / f"{run.name}.data").unlink(missing_ok=True)
-    (folder / f"{run.name}.sp").write_text(run.deck(step_cap_ns))
-    with open(folder / f"{run.name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{run.name}.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    report(f"started {run.name} with the step capped at {step_cap_ns:g} ns (pid {process.pid})")
-    return process
-
-
-def simulate(folder, runs):
-    """Run the decks side by side, one ngspice thread each; add up each run's CPU seconds.
-
-    A run that stalls the timestep is started again at the next step cap of STEP_CAPS_NS.
-    """
-    started = {}
-    try:
-        for run in runs:
-            process = start(folder, run, STEP_CAPS_NS[0])
-            started[process.pid] = (process, run)
-        while started:
-            pid, status, usage = os.wait4(-1, 0)
-            if pid not in started:
-                continue
-            process, run = started.pop(pid)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            run.cpu += usage.ru_utime + usage.ru_stime
-            report(f"{run.name} ended with exit code {process.returncode} after {run.cpu:.0f} s of CPU")
-            log = (folder / f"{run.name}.log").read_text(errors="replace")
-            caps = [cap for cap in STEP_CAPS_NS if cap < run.step_cap_ns]
-            if STALL.search(log) and caps:
-                (folder / f"{run.name}.log").rename(folder / f"{run.name}.cap{run.step_cap_ns:g}ns.log")
-                report(f"{run.name} stalled the timestep, so it runs again")
-                process = start(folder, run, caps[0])
-                started[process.pid] = (process, run)
-                continue
-            if process.returncode != 0:
-                raise TrimError(f"ngspice ended {run.name} with exit code {process.returncode}; see {folder / run.name}.log")
-            failure = FAILURE.search(log)
-            if failure:
-                line = failure.string[failure.string.rfind("\n", 0, failure.start()) + 1:].split("\n")[0].strip()
-                raise TrimError(f"{run.name} failed: {line}; see {folder / run.name}.log")
-    finally:
-        for process, run in started.values():
-            report(f"stopping {run.name} (pid {process.pid})")
-            process.send_signal(signal.SIGTERM)
-            process.wait()
 
 
 def densities(folder, run, rail):
@@ -378,7 +304,7 @@ def main():
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise TrimError(f"{name} is not a number")
-    except (TrimError, MeasureError, OSError) as error:
+    except (TrimError, SimulationError, MeasureError, OSError) as error:
         report(str(error))
         return 1
     for name, value in figures.items():

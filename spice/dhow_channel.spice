@@ -29,11 +29,11 @@ Xmux pd0 pd1 pd2 pd3 vin vcm sel0 sel1 avdd vss dhow_mux
 Xintegrator vin out out vcm vref avdd vss ibias tcm tcmb tin tinb p2 p1
 + trim0 trim1 trim2 trim3 trim4 trim5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 rst resetb dhow_integrator
 
-* Compare out with vcm on p1
-Xcomparator out vcm p1 bit bit_b avdd vss dhow_comparator
+* Compare out with vcm
+Xcomparator out vcm strobe bit bit_b avdd vss dhow_comparator
 
 * Drive the phases and the top plates
-Xdac clk bit bit_b rst trim0 trim1 trim2 trim3 trim4 trim5 p1 p2 tcm tcmb tin tinb
+Xdac clk bit bit_b rst trim0 trim1 trim2 trim3 trim4 trim5 p1 p2 strobe tcm tcmb tin tinb
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 resetb avdd vss dhow_dac
 
 * Bias the integrator

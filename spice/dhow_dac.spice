@@ -1,6 +1,6 @@
 * DAC phase and switch logic
 
-.subckt dhow_dac clk bit bit_b rst trim0 trim1 trim2 trim3 trim4 trim5 p1 p2 tcm tcmb tin tinb
+.subckt dhow_dac clk bit bit_b rst trim0 trim1 trim2 trim3 trim4 trim5 p1 p2 strobe tcm tcmb tin tinb
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 resetb avdd vss
 
 * Invert the pad clock
@@ -20,24 +20,37 @@ XMp2_start_pb p2_start p1 p2_start_mid avdd sg13_hv_pmos w=2u l=0.45u
 XMp2_start_na p2_start clock_b vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMp2_start_nb p2_start p1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* Delay p1 through one weak inverter into a MIM load
-* A 6 um long inverter into 27 fF sets the non-overlap gap, about 10 ns at typical
-XMp1_slow_p p1_slow p1_start avdd avdd sg13_hv_pmos w=0.5u l=12u
-XMp1_slow_n p1_slow p1_start vss vss sg13_hv_nmos w=0.5u l=12u
+* Delay p1 through a current-starved inverter into a MIM load
+* Long devices with fixed gates sit between the switches and the output, so the input edge
+* couples only into the inner nodes; a long switching gate kicked the output a volt past the rails
+XMp1_slow_ps p1_slow_pmid p1_start avdd avdd sg13_hv_pmos w=0.5u l=0.45u
+XMp1_slow_pl p1_slow vss p1_slow_pmid avdd sg13_hv_pmos w=0.5u l=12u
+XMp1_slow_nl p1_slow avdd p1_slow_nmid vss sg13_hv_nmos w=0.5u l=12u
+XMp1_slow_ns p1_slow_nmid p1_start vss vss sg13_hv_nmos w=0.5u l=0.45u
 XCp1_slow p1_slow vss cap_cmim w=4.25u l=4.25u
 
-* Drive p1: the bottom plates to vss, the top-plate logic and the comparator strobe
+* Drive p1: the bottom plates to vss, the top-plate logic and the strobe delay
 XMp1_p p1 p1_slow avdd avdd sg13_hv_pmos w=4u l=0.45u
 XMp1_n p1 p1_slow vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Delay p2 the same way
-XMp2_slow_p p2_slow p2_start avdd avdd sg13_hv_pmos w=0.5u l=12u
-XMp2_slow_n p2_slow p2_start vss vss sg13_hv_nmos w=0.5u l=12u
+XMp2_slow_ps p2_slow_pmid p2_start avdd avdd sg13_hv_pmos w=0.5u l=0.45u
+XMp2_slow_pl p2_slow vss p2_slow_pmid avdd sg13_hv_pmos w=0.5u l=12u
+XMp2_slow_nl p2_slow avdd p2_slow_nmid vss sg13_hv_nmos w=0.5u l=12u
+XMp2_slow_ns p2_slow_nmid p2_start vss vss sg13_hv_nmos w=0.5u l=0.45u
 XCp2_slow p2_slow vss cap_cmim w=4.25u l=4.25u
 
 * Drive p2: the bottom plates to vref and the top-plate logic
 XMp2_p p2 p2_slow avdd avdd sg13_hv_pmos w=4u l=0.45u
 XMp2_n p2 p2_slow vss vss sg13_hv_nmos w=2u l=0.45u
+
+* Delay the comparator strobe from p1
+* A weak first stage moves the comparator's reset a few ns after the bottom plates open, still inside the gap;
+* with both on the same edge the ngspice timestep stalled there in most whole-channel runs
+XMstrobe_b_p strobe_b p1 avdd avdd sg13_hv_pmos w=0.5u l=3u
+XMstrobe_b_n strobe_b p1 vss vss sg13_hv_nmos w=0.5u l=3u
+XMstrobe_p strobe strobe_b avdd avdd sg13_hv_pmos w=2u l=0.45u
+XMstrobe_n strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Steer p2 into vin on a one: tinb = NAND(p2, bit), tin its inverse
 XMtinb_pa tinb p2 avdd avdd sg13_hv_pmos w=1u l=0.45u
@@ -82,6 +95,7 @@ Cw_tin tin vss 5f
 Cw_tinb tinb vss 5f
 Cw_p1 p1 vss 10f
 Cw_p2 p2 vss 10f
+Cw_strobe strobe vss 5f
 Cw_resetb resetb vss 5f
 
 .ends dhow_dac

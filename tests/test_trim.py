@@ -120,7 +120,7 @@ def test_the_deck_sets_its_parameters_around_the_shared_stimulus():
     assert ".param photocurrent=90n\n" in text
     assert ".param neighbour=90n\n" in text
     assert ".param code=37\n" in text
-    assert f".include {trim.STIMULUS}\n" in text
+    assert f".include {trim.STIMULUS}\n.include {trim.MODULATOR}\n" in text
     assert ".include cells.spice\n" in text
     assert "tran 20n 47.2268u 0 2n" in text
     assert "Vclk" not in text and "Xchannel" not in text
@@ -166,64 +166,3 @@ def test_an_overloaded_mid_code_moves_the_search_up():
 def test_overload_at_every_code_fails():
     with pytest.raises(trim.TrimError):
         trim.search(lambda code: None, TARGET)
-
-
-# Stand in for ngspice: stop on the words in FAKE_FAILURE, else stall whenever the deck caps the step at 5 ns
-FAKE_NGSPICE = """#!/bin/sh
-deck="$2"
-if [ -n "$FAKE_FAILURE" ]; then
-  echo "$FAKE_FAILURE"
-  exit 1
-fi
-if grep -q "^tran .* 5n$" "$deck"; then
-  echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 6.25e-21: trouble with node vref"
-  exit 1
-fi
-echo "$deck ran through"
-"""
-
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    program = bin_folder / "ngspice"
-    program.write_text(FAKE_NGSPICE)
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}:{Path('/bin')}:{Path('/usr/bin')}")
-    folder = tmp_path / "runs"
-    folder.mkdir()
-    return folder
-
-
-def stub_deck(step_cap_ns):
-    return f"* stub\ntran 20n 1u 0 {step_cap_ns:g}n\n"
-
-
-def test_a_stalled_run_runs_again_at_a_smaller_step(fake_ngspice):
-    runs = [trim.Run("check_10na", stub_deck, trim.CHECK_COUNT), trim.Run("check_90na", stub_deck, trim.CHECK_COUNT)]
-    trim.simulate(fake_ngspice, runs)
-    for run in runs:
-        print(f"{run.name}: ran through at {run.step_cap_ns} ns; logs {sorted(p.name for p in fake_ngspice.glob(run.name + '*.log'))}")
-        assert run.step_cap_ns == 2
-        assert "ran through" in (fake_ngspice / f"{run.name}.log").read_text()
-        assert "Timestep too small" in (fake_ngspice / f"{run.name}.cap5ns.log").read_text()
-        assert "0 2n" in (fake_ngspice / f"{run.name}.sp").read_text()
-
-
-def test_a_run_that_stalls_at_every_step_fails(fake_ngspice):
-    run = trim.Run("search_code32", lambda step_cap_ns: "* stub\ntran 20n 1u 0 5n\n", trim.SEARCH_COUNT)
-    with pytest.raises(trim.TrimError, match="exit code 1"):
-        trim.simulate(fake_ngspice, [run])
-    print(f"logs {sorted(p.name for p in fake_ngspice.glob('*.log'))}")
-    assert run.step_cap_ns == 2
-
-
-def test_another_failure_is_not_run_again(fake_ngspice, monkeypatch):
-    monkeypatch.setenv("FAKE_FAILURE", "singular matrix")
-    run = trim.Run("search_code48", stub_deck, trim.SEARCH_COUNT)
-    with pytest.raises(trim.TrimError, match="exit code 1"):
-        trim.simulate(fake_ngspice, [run])
-    print(f"logs {sorted(p.name for p in fake_ngspice.glob('*.log'))}")
-    assert run.step_cap_ns == 5
-    assert sorted(p.name for p in fake_ngspice.glob("*.log")) == ["search_code48.log"]

@@ -1,0 +1,115 @@
+"""ngspice runs with a second try"""
+
+import dataclasses
+import os
+import re
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+from typing import Callable
+
+STEP_CAPS_NS = (5, 2, 1)
+PROGRESS = re.compile(r"^\w+: cycles \d+ of \d+$", re.M)
+POLL_SECONDS = 2
+STALL = re.compile(r"timestep too small", re.I)
+
+# Spot failed runs in logs
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted|singular matrix|could not find|"
+                     r"unable to open|undefined parameter|too (few|many) parameters|no such command|nodeset on non-existent node",
+                     re.I | re.M)
+
+
+
+class SimulationError(RuntimeError):
+    """A run that failed or stalled at every step cap."""
+
+
+def report(message):
+    print(f"{Path(sys.argv[0]).stem if sys.argv and sys.argv[0] else 'ngspice'}: {message}", file=sys.stderr, flush=True)
+
+
+@dataclasses.dataclass
+class Run:
+    """One ngspice run: its name in the run folder, its deck at a step cap in ns, and the counted cycles it holds.
+
+    cpu adds up every try; step_cap_ns is the cap of the try that ran through.
+    """
+
+    name: str
+    deck: Callable[[float], str]
+    count: int
+    cpu: float = 0.0
+    step_cap_ns: float = STEP_CAPS_NS[0]
+
+
+def start(folder, run, step_cap_ns):
+    """Write the run's deck at step_cap_ns and start ngspice on it."""
+    run.step_cap_ns = step_cap_ns
+    (folder / f"{run.name}.data").unlink(missing_ok=True)
+    (folder / f"{run.name}.sp").write_text(run.deck(step_cap_ns))
+    with open(folder / f"{run.name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{run.name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    report(f"started {run.name} with the step capped at {step_cap_ns:g} ns (pid {process.pid})")
+    return process
+
+
+def relay_progress(folder, runs, relayed):
+    """Report the progress lines that each running deck has written to its log since the last call."""
+    for run in runs:
+        log = folder / f"{run.name}.log"
+        if not log.exists():
+            continue
+        lines = PROGRESS.findall(log.read_text(errors="replace"))
+        for line in lines[relayed.get(run.name, 0):]:
+            report(f"{run.name}: {line.split(': ', 1)[1]}")
+        relayed[run.name] = len(lines)
+
+
+def simulate(folder, runs):
+    """Run the decks side by side, one ngspice thread each; add up each run's CPU seconds.
+
+    A run that stalls the timestep is started again at the next step cap of STEP_CAPS_NS.
+    """
+    started = {}
+    try:
+        for run in runs:
+            process = start(folder, run, STEP_CAPS_NS[0])
+            started[process.pid] = (process, run)
+        relayed = {}
+        while started:
+            pid, status, usage = os.wait4(-1, os.WNOHANG)
+            if pid == 0:
+                relay_progress(folder, [run for _, run in started.values()], relayed)
+                time.sleep(POLL_SECONDS)
+                continue
+            if pid not in started:
+                continue
+            process, run = started.pop(pid)
+            relayed.pop(run.name, None)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            run.cpu += usage.ru_utime + usage.ru_stime
+            report(f"{run.name} ended with exit code {process.returncode} after {run.cpu:.0f} s of CPU")
+            log = (folder / f"{run.name}.log").read_text(errors="replace")
+            caps = [cap for cap in STEP_CAPS_NS if cap < run.step_cap_ns]
+            if STALL.search(log) and caps:
+                (folder / f"{run.name}.log").rename(folder / f"{run.name}.cap{run.step_cap_ns:g}ns.log")
+                report(f"{run.name} stalled the timestep, so it runs again")
+                process = start(folder, run, caps[0])
+                started[process.pid] = (process, run)
+                continue
+            if process.returncode != 0:
+                raise SimulationError(f"ngspice ended {run.name} with exit code {process.returncode}; see {folder / run.name}.log")
+            failure = FAILURE.search(log)
+            if failure:
+                line = failure.string[failure.string.rfind("\n", 0, failure.start()) + 1:].split("\n")[0].strip()
+                raise SimulationError(f"{run.name} failed: {line}; see {folder / run.name}.log")
+    finally:
+        for process, run in started.values():
+            report(f"stopping {run.name} (pid {process.pid})")
+            process.send_signal(signal.SIGTERM)
+            process.wait()
+
+

@@ -1,0 +1,60 @@
+Timestep stall at the p1 edge
+=============================
+
+Whole-channel runs of the redesigned channel stopped with "Timestep too small", the step at 6.25e-21 s, named at the
+area diode of the selected photodiode (or at node vref when the photodiodes and the pin decoupling were plain
+capacitors). Every stall came 27 to 29 ns after a rising clock edge at typical and slow and 20 ns after it at fast,
+which is where p1 falls. On that edge p1 opened the bottom-plate switch to vss and, as the comparator strobe, reset the
+comparator.
+
+The cause is not fully found. The step before the edge is about 2.5 ns, and a step across p1's fast edge fails Newton.
+Once the step has shrunk, the photodiode's convergence test can no longer pass: ngspice's diode test (dioconv.c) compares
+the current with a prediction whose conductance includes the junction capacitance over the step, so it tightens as
+the step falls, and the step ends at the floor that ngspice allows, 1e-11 of the 5 ns cap (traninit.c). The runs below
+are plain ngspice with signoff's header, 216 cycles of the channel bench at 50 nA, one thread, 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change from the design of commit 190947d
+     - corners run
+     - result
+   * - none (gear, reltol 1e-4, 5 ns cap)
+     - typical
+     - stalled at 12.9 us
+   * - no step cap
+     - typical
+     - stalled at 74.4 us
+   * - gmin 1e-15
+     - typical, fast
+     - stalled at 69.6 and 72.5 us
+   * - rshunt 1e12, no step cap
+     - typical
+     - stalled at 41.2 us
+   * - abstol 1e-14
+     - typical, slow
+     - both stalled
+   * - trap in place of gear
+     - typical, slow, fast
+     - all three stalled within 20 us
+   * - KLU in place of Sparse
+     - typical (dark_recovery)
+     - stalled at 2.18 us, where Sparse ran through
+   * - photodiodes and pin decoupling as plain capacitors
+     - typical, slow
+     - both stalled
+   * - bottom-plate switch to vss opened about 5 ns after p1 falls
+     - typical, fast
+     - both ran through
+   * - comparator strobe about 5 ns after p1
+     - typical, fast
+     - both ran through
+   * - comparator strobe about 2 ns after p1 (the design now)
+     - slow
+     - stalled at 97.9 us
+
+The bottom plates must open before the top plates, so the comparator's strobe was moved instead: a weak inverter
+delays it from p1 by about 2 ns, still 9 ns before p2 rises at slow and fast (dac bench). That does not remove every
+stall, so each whole-channel bench runs through dhow.run, which runs a stalled deck again with the step capped at 2
+ns and then 1 ns, as the trim command does, and prints the cap that the run needed (step_cap_ns). The stall stands in
+the pending list (timestep_stall) until no run needs the second try.

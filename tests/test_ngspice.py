@@ -1,0 +1,68 @@
+"""ngspice runs with a second try"""
+
+from pathlib import Path
+
+import pytest
+
+from dhow import ngspice
+
+
+# Stand in for ngspice: stop on the words in FAKE_FAILURE, else stall whenever the deck caps the step at 5 ns
+FAKE_NGSPICE = """#!/bin/sh
+deck="$2"
+if [ -n "$FAKE_FAILURE" ]; then
+  echo "$FAKE_FAILURE"
+  exit 1
+fi
+if grep -q "^tran .* 5n$" "$deck"; then
+  echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 6.25e-21: trouble with node vref"
+  exit 1
+fi
+echo "$deck ran through"
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    program = bin_folder / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{Path('/bin')}:{Path('/usr/bin')}")
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    return folder
+
+
+def stub_deck(step_cap_ns):
+    return f"* stub\ntran 20n 1u 0 {step_cap_ns:g}n\n"
+
+
+def test_a_stalled_run_runs_again_at_a_smaller_step(fake_ngspice):
+    runs = [ngspice.Run("check_10na", stub_deck, 200), ngspice.Run("check_90na", stub_deck, 200)]
+    ngspice.simulate(fake_ngspice, runs)
+    for run in runs:
+        print(f"{run.name}: ran through at {run.step_cap_ns} ns; logs {sorted(p.name for p in fake_ngspice.glob(run.name + '*.log'))}")
+        assert run.step_cap_ns == 2
+        assert "ran through" in (fake_ngspice / f"{run.name}.log").read_text()
+        assert "Timestep too small" in (fake_ngspice / f"{run.name}.cap5ns.log").read_text()
+        assert "0 2n" in (fake_ngspice / f"{run.name}.sp").read_text()
+
+
+def test_a_run_that_stalls_at_every_step_fails(fake_ngspice):
+    run = ngspice.Run("search_code32", lambda step_cap_ns: "* stub\ntran 20n 1u 0 5n\n", 32)
+    with pytest.raises(ngspice.SimulationError, match="exit code 1"):
+        ngspice.simulate(fake_ngspice, [run])
+    print(f"logs {sorted(p.name for p in fake_ngspice.glob('*.log'))}")
+    assert run.step_cap_ns == ngspice.STEP_CAPS_NS[-1]
+
+
+def test_another_failure_is_not_run_again(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_FAILURE", "singular matrix")
+    run = ngspice.Run("search_code48", stub_deck, 32)
+    with pytest.raises(ngspice.SimulationError, match="exit code 1"):
+        ngspice.simulate(fake_ngspice, [run])
+    print(f"logs {sorted(p.name for p in fake_ngspice.glob('*.log'))}")
+    assert run.step_cap_ns == 5
+    assert sorted(p.name for p in fake_ngspice.glob("*.log")) == ["search_code48.log"]
