@@ -16,7 +16,7 @@ POLL_SECONDS = 2
 STALL = re.compile(r"timestep too small", re.I)
 
 # Spot failed runs in logs
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted|singular matrix|could not find|"
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|could not find|"
                      r"unable to open|undefined parameter|too (few|many) parameters|no such command|nodeset on non-existent node",
                      re.I | re.M)
 

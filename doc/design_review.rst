@@ -62,8 +62,7 @@ list (signoff/pending), which ``make test`` prints.
      - A 1.14 um square cap_cmim is under the 1.30 um2 minimum; the smallest legal unit is 2.2% of a packet.
      - moderate
      - The two smallest trim weights are series chains of legal units, each inner node reset to vcm with rst.
-     - The trim bench's code at each corner (31, 22 and 42 at typical, slow and fast in the CI run of 2026-12-23); DRC
-       of the drawn core is not built yet.
+     - The trim bench's code at each corner, and DRC and LVS of the drawn core (signoff/dhow_integrator.toml).
    * - R9
      - A strobe on the edge that ends the transfer let kick-back move 0.6 to 1.4% of a packet and let the bit change
        inside p2 at the fast corner.
@@ -92,12 +91,10 @@ list (signoff/pending), which ``make test`` prints.
        about 7.8 mV a cycle, so the first one comes some 160 cycles later and the third code after the switch reads
        0, flagged valid, instead of about 82.
      - serious
-     - Not fixed yet. The fix in view is a reset pulse across Cint for one clock at every channel change, inside the
-       two codes that the decimator already discards, and a decimator rule that flags codes until the loop has
-       given a one after a switch.
-     - The dark_recovery bench (no row yet) drives 20 nA into vin from channel 0, then selects channel 1 at 2 nA. In a
-       `signoff sim` at typical (schematic, 2026-12-22) out sat at 0.007 V before the switch and gave no one in the 59 cycles that followed. The case stands
-       in the pending list.
+     - rst rises with every change of sel and falls at the next falling clock edge, so Cint is shorted and out is at
+       vcm before the first decision on the new channel (the README's rule for a channel change).
+     - Rows dark_recovery_cycles and dark_recovery_rail of the project's own, at every corner. Without the reset pulse
+       the same deck at typical counted all nine decisions after the change out of range (plain ngspice, 2026-12-23).
    * - S2
      - A 10 us supply ramp can start a beta multiplier whose start-up circuit is dead, through the gate line's lag, so
        the start-up row passes; a slow ramp would leave it at zero current.
@@ -110,32 +107,93 @@ list (signoff/pending), which ``make test`` prints.
        the schematic alone (CI run of 2026-12-22). A 6.2 us plain ngspice run at typical spent 38% of its time in
        blocks that never switch there.
      - serious
-     - Not fixed yet. The budget is set per cycle (at most 1.9 s a cycle at typical) and the channel is to be
-       redesigned for simulation cost.
-     - Run times in the README and doc/notes/run_time.rst. The case stands in the pending list (run_time).
+     - The channel was redesigned for simulation cost (193 MOS in the transient benches in place of 393, static trim,
+       one delay stage a phase), which took a cycle from 6.7 to about 2.4 s at typical and from 14.7 to about 3 s at
+       slow on an idle machine. The budget of 1.9 s a cycle is still missed.
+     - Run times in the README and doc/notes/run_time.rst. The miss stands in the pending list (run_time).
    * - R14
      - The third code after a switch can hold bits from two cycles after it, so an integrator railed low by a dark
        channel gives a wrong code flagged valid. This is case S1 seen from the decimator.
      - serious
-     - Not fixed yet (see S1).
-     - The dark_recovery bench. The case stands in the pending list (dark_channel_recovery).
+     - The reset pulse with every channel change (see S1).
+     - Rows dark_recovery_cycles and dark_recovery_rail.
    * - R15
      - In the CI run of 2026-12-22 a fast-corner trim search run stopped with "timestep too small" at 5.13 us, named
        at the area diode of an off channel's dpantenna, so the trim rows printed no figure there.
      - moderate
      - Not fixed at its cause. Scratch runs of 2026-12-23 show that the photodiode is not the cause: with no junction
-       on the photodiode nodes the same deck stalled at the same time (doc/notes/bench_photodiode.rst). The trim
-       command runs a stalled run again with the step capped at 2 ns, and prints the cap that each run ran through.
-     - The trim bench at every corner in CI. The stall stands in the pending list (timestep_stall).
+       on the photodiode nodes the same deck stalled at the same time (doc/notes/bench_photodiode.rst). In the
+       redesigned channel the stalls come at p1's falling edge (doc/notes/timestep_stall.rst). Every whole-channel
+       bench runs a stalled deck again at a 2 ns and then a 1 ns step cap, and prints the cap that it ran through.
+     - Every whole-channel bench in CI. The stall stands in the pending list (timestep_stall).
    * - R16
      - The trim command carries its own copy of the channel stimulus, so a change to one bench leaves the trim rows
        on another stimulus.
      - minor
-     - Not fixed yet. The stimulus is still written in each channel deck and in the trim command.
-     - Reading the benches.
+     - One stimulus (benches/stimulus.sp) with parameters for the current, the trim code and the channels, and one
+       instance file each for the channel with and without its control shifters. The trim command writes only those
+       parameters and its control lines around them.
+     - Reading the benches; tests/test_trim.py checks the deck that the trim command writes.
    * - R17
      - With the clock held low while a lit channel is selected, the photocurrent rails out at avdd, and extra ones
        follow once the clock returns, in codes that would be flagged valid.
      - moderate
      - The clock must run whenever a lit channel is selected, and rst must follow any gap.
      - Not built yet (datasheet usage rules).
+
+Review of the changed channel
+-----------------------------
+
+The channel redesigned for simulation cost was reviewed as a changed plan, by reading its netlists and by simulation
+(`signoff sim` of the dac, dark_recovery and ota benches and scratch whole-channel runs of up to 40 cycles, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The channel bench stalled the timestep at slow at 15.9 us, 88 ns after a rising clock edge, so three rows got no
+       figure there.
+     - serious
+     - Not fixed at its cause. The comparator's strobe is delayed from p1, which removed the stall in the runs of
+       doc/notes/timestep_stall.rst but not in every run, and every whole-channel bench runs through dhow.run, which
+       runs a stalled deck again at a 2 ns and then a 1 ns step cap.
+     - Every whole-channel bench prints step_cap_ns. The stall stands in the pending list (timestep_stall).
+   * - R19
+     - A cycle cost 3.09 s at typical (20 and 40-cycle runs on a loaded machine) against the budget of 1.9 s, so CI's
+       cycles come to about 200 minutes of CPU.
+     - serious
+     - Not met. The run times are recorded with the runs that made them.
+     - Run times in the README and doc/notes/run_time.rst; run_time in the pending list.
+   * - R20
+     - The 0.5/12 um inverters of the phase delays coupled their input edge into p1_slow and p2_slow, which swung to
+       -1.16 V and 4.69 V at fast and put 16.5 fC a cycle into the substrate.
+     - moderate
+     - Current-starved delays: short switches at the rails and long devices with fixed gates at the output. The swing
+       is now -0.37 V to 3.95 V at fast (scratch dac run, 2026-12-23), set by the driver's own gate coupling.
+     - The dac bench (non-overlap at least 10.7 ns at every corner).
+   * - R21
+     - rst fell 1.25 cycles after sel changed, so a change at bit 63 of a window flagged three codes instead of two.
+     - minor
+     - rst falls at the falling clock edge of the same cycle, 244 ns after it rose; out is at vcm within 100 ns at
+       slow.
+     - Rows dark_recovery_cycles at every corner.
+   * - R22
+     - The transient benches used dhow_modulator, whose reason (sel and rst hold still) is false for rst in every
+       bench and for the dark_recovery bench.
+     - minor
+     - dark_recovery instantiates the whole channel, with its five shifters, and prints when sel0_l and rst_l follow
+       the change (sel_l_delay_ns, rst_l_delay_ns, rst_l_release_ns). The other benches keep dhow_modulator, because
+       their figures come from bit_l and out alone.
+     - The dark_recovery bench.
+   * - R23
+     - The integrator schematic had lost its estimated wire loads while the channel still simulated the schematic.
+     - minor
+     - The drawn core replaces the schematic in every bench (layout key of dhow_integrator), and its extraction
+       carries the wiring.
+     - Every bench of signoff/dhow_column.toml runs on the extracted core.

@@ -66,3 +66,9 @@ def test_another_failure_is_not_run_again(fake_ngspice, monkeypatch):
     print(f"logs {sorted(p.name for p in fake_ngspice.glob('*.log'))}")
     assert run.step_cap_ns == 5
     assert sorted(p.name for p in fake_ngspice.glob("*.log")) == ["search_code48.log"]
+
+
+def test_a_stop_for_progress_is_no_failure():
+    log = "8 : condition met: stop  when time = 2.36384e-05\ntran simulation interrupted\nphotocurrent_na = 50\n"
+    assert ngspice.FAILURE.search(log) is None
+    assert ngspice.FAILURE.search(log + "tran simulation(s) aborted\n")
