@@ -1,13 +1,4 @@
-"""Figures of the channel benches
-
-Run from the project root after a bench has written its waveforms:
-
-    python3 -m dhow.measure channel --photocurrent 50n [--dir DIR]
-
-DIR defaults to $SIGNOFF_DIR. Figures go to stdout as "name = number", one a
-line; progress goes to stderr; anything that can't give a figure exits
-non-zero with its reason on stderr.
-"""
+"""Figures of the channel benches"""
 
 import argparse
 import math

@@ -24,9 +24,10 @@ and the bias start-up within 10 us), with every error count the benches print he
 Results
 -------
 
-Every figure below comes from the schematic (transistors with estimated wire loads), in the run of
-``make crossings`` on 2026-12-23. Of 24 runs, 19 met every limit, 0 missed
-a limit and 5 failed, where a failed run is one that stopped or printed a figure that
+Every figure below comes from the extracted integrator core and the schematic of every other block
+(transistors with estimated wire loads), in the run of ``make crossings`` on 2026-12-23. Of 24 runs,
+24 met every limit, 0 missed
+a limit and 0 failed, where a failed run is one that stopped or printed a figure that
 could not be read.
 
 .. list-table::
@@ -39,20 +40,20 @@ could not be read.
      - Result
    * - ota
      - fast_hot_low
-     - gain_db = 72.47 (at least 55 dB); failed_measures = 0 (at most 0)
-     - failed: no phase_margin_deg among the 30 that signoff sim listed (1 left out)
+     - gain_db = 72.32 (at least 55 dB); phase_margin_deg = 62.56 (at least 60 deg); failed_measures = 0 (at most 0)
+     - met
    * - ota
      - slow_cold_high
-     - gain_db = 73.82 (at least 55 dB); failed_measures = 0 (at most 0)
-     - failed: no phase_margin_deg among the 30 that signoff sim listed (1 left out)
+     - gain_db = 73.5 (at least 55 dB); phase_margin_deg = 66.7 (at least 60 deg); failed_measures = 0 (at most 0)
+     - met
    * - ota
      - ss_bcs
-     - gain_db = 72.93 (at least 55 dB); failed_measures = 0 (at most 0)
-     - failed: no phase_margin_deg among the 30 that signoff sim listed (1 left out)
+     - gain_db = 72.64 (at least 55 dB); phase_margin_deg = 62.7 (at least 60 deg); failed_measures = 0 (at most 0)
+     - met
    * - ota
      - ff_wcs
-     - gain_db = 73.68 (at least 55 dB); failed_measures = 0 (at most 0)
-     - failed: no phase_margin_deg among the 30 that signoff sim listed (1 left out)
+     - gain_db = 73.47 (at least 55 dB); phase_margin_deg = 67.16 (at least 60 deg); failed_measures = 0 (at most 0)
+     - met
    * - bias
      - fast_hot_low
      - startup_us = 5.367 (at most 10 us)
@@ -103,35 +104,35 @@ could not be read.
      - met
    * - dac
      - fast_hot_low
-     - nonoverlap_ns = 13.91 (at least 5 ns); errors = 0 (at most 0)
+     - nonoverlap_ns = 14.37 (at least 5 ns); errors = 0 (at most 0)
      - met
    * - dac
      - slow_cold_high
-     - nonoverlap_ns = 8.89 (at least 5 ns); errors = 0 (at most 0)
+     - nonoverlap_ns = 8.99 (at least 5 ns); errors = 0 (at most 0)
      - met
    * - dac
      - ss_bcs
-     - nonoverlap_ns = 11.47 (at least 5 ns); errors = 0 (at most 0)
+     - nonoverlap_ns = 11.72 (at least 5 ns); errors = 0 (at most 0)
      - met
    * - dac
      - ff_wcs
-     - nonoverlap_ns = 10.5 (at least 5 ns); errors = 0 (at most 0)
+     - nonoverlap_ns = 10.63 (at least 5 ns); errors = 0 (at most 0)
      - met
    * - dark
      - fast_hot_low
-     - error_pct = 0.1898 (at most 1 %FS)
+     - error_pct = 0.172 (at most 1 %FS)
      - met
    * - dark
      - slow_cold_high
-     - error_pct = 0.1861 (at most 1 %FS)
+     - error_pct = 0.1623 (at most 1 %FS)
      - met
    * - dark
      - ss_bcs
-     - no figure
-     - failed: signoff sim exited with code 1; ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.07367e-05, timestep = 6.25e-21: trouble with dparea-instance d.xpd0.d1, tran simulation(s) aborted and 1 more; see build/crossings/dark.ss_bcs/spec/dark/ss_bcs/run.log; no error_pct
+     - error_pct = 0.1804 (at most 1 %FS)
+     - met
    * - dark
      - ff_wcs
-     - error_pct = 0.184 (at most 1 %FS)
+     - error_pct = 0.1624 (at most 1 %FS)
      - met
 
 Each run's log and folder are under build/crossings in the copy of the project that ran them.

@@ -122,7 +122,7 @@ def test_page_lists_every_run():
     print(text)
     assert text.startswith(".. Written by dhow/crossings.py")
     assert "on 2026-12-23" in text
-    assert "from the schematic" in text
+    assert "from the extracted integrator core and the schematic of every other block" in text
     assert "1 met every limit, 1 missed" in text
     assert "and 1 failed" in text
     assert "     - missed: startup_us 11 is not at most 10 us" in text

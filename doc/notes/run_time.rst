@@ -1,32 +1,147 @@
 Run time of the whole channel
 =============================
 
-One whole-channel run of 16 + 200 cycles at typical took about 22 minutes of one thread (`signoff sim` of the channel
-bench, 2026-12-22), against the 3 minutes planned. With the step capped at 5 ns it takes about 23 minutes at typical
-and 51 minutes at slow (the trim bench's 10 nA runs in the CI run of 2026-12-22), against 5 minutes planned at any
-corner. The first run with a 1 ns print step stopped at the 30-minute limit.
+A whole-channel run is the unit of CI's cost. Each MOS is evaluated at every Newton iteration, and every logic edge
+costs timepoints, so the channel is sized for simulation cost as for power. The budget is at most 1.9 s of one
+thread a clock cycle at typical on the extracted core (7 minutes for 16 + 200 cycles, 15 at slow), and under 200
+minutes of CPU for the whole of CI.
 
-A 6.2 us run at typical was taken apart in plain ngspice. It costs about 580 accepted and 230 rejected timepoints a
-clock cycle, at about 1.55 ms of device evaluation for each Newton iteration. The points follow the count of logic
-transitions in a cycle (about 40 gates in six bursts after each clock edge), not their speed: slower drivers in the DAC
-added points. All rejected points are rejected on local truncation error, not on Newton failures. The blocks that never
-switch in this bench (the mux decoder and three level shifters) take 38% of the time. `.option klu` saves 1 to 3%.
-Looser tolerances (reltol 1e-3, trtol 20, chgtol) stall the timestep and were not used.
+How the figures are made
+------------------------
 
-The print step is now 20 ns, and the benches that use residue-corrected densities count fewer cycles: 100 for dark
-and 32 for inl. A faster channel needs fewer logic stages a cycle (the strobe and clock paths) and a smaller mux
-decoder. Until then the run time stands in the pending list.
+Each figure below is a plain ngspice run of the channel bench with signoff's header for the corner (gear, reltol
+1e-4, the step capped at 5 ns, one thread), 20 cycles at 50 nA unless said, read from ngspice's ``rusage all``:
+transient analysis time over the cycles run, accepted and rejected timepoints a cycle, Newton iterations a timepoint
+and device load time an iteration. The scratch script built the deck from the bench and the leaf netlists and
+replaced the bench's control lines with one ``tran`` and ``rusage all``. CPU time a cycle depends on how busy the
+machine is: the load time an iteration read 0.75 ms with one or two runs on the machine's 8 cores and up to 0.95 ms
+with eight, at the same iteration count.
 
-CI run of 2026-12-23
---------------------
+.. list-table::
+   :header-rows: 1
 
-The trim bench prints the CPU time of each of its runs. In the CI run of 2026-12-23 (schematic, 8 cores, every other
-bench running beside it) the 216-cycle check runs took 1239 and 1241 s at typical (5.7 s a cycle), 3015 and 3047 s at
-slow (14 s a cycle) and 1249 and 1237 s at fast. A 48-cycle search run took 260 to 280 s at the trim conditions. The
-three fast-corner search runs that stalled and ran again at a 2 ns step cap cost 348, 631 and 566 s with both tries.
-`.ci/run` took 66 minutes of wall time, and the signoff process with its children used 458 minutes of CPU (read from
-its process accounting just before it ended).
+   * - design
+     - corner
+     - CPU s a cycle
+     - accepted a cycle
+     - rejected a cycle
+     - iterations a point
+     - ms an iteration
+     - MOS
+   * - before (commit 9ca1e2c)
+     - typical
+     - 6.67
+     - 699
+     - 232
+     - 3.34
+     - 1.78
+     - 393
+   * - before
+     - slow
+     - 14.70
+     - 690
+     - 234
+     - 3.35
+     - 1.89
+     - 393
+   * - redesign, 6 um delays (first cut of commit 190947d)
+     - typical
+     - 2.40
+     - 577
+     - 182
+     - 3.33
+     - 0.81
+     - 193
+   * - the same
+     - slow
+     - 3.00
+     - 561
+     - 166
+     - 3.35
+     - 0.81
+     - 193
+   * - commit d500edc, schematic integrator, busy machine
+     - typical
+     - 3.05
+     - 643
+     - 219
+     - 3.49
+     - 0.86
+     - 197
+   * - the same
+     - slow
+     - 3.97
+     - 637
+     - 206
+     - 3.57
+     - 0.81
+     - 197
+   * - commit d500edc, extracted integrator, busy machine
+     - typical
+     - 3.14
+     - 621
+     - 204
+     - 3.50
+     - 0.90
+     - 213
+   * - the same
+     - slow
+     - 4.51
+     - 620
+     - 200
+     - 3.56
+     - 0.92
+     - 213
 
-A 30 us scratch run at typical and 50 nA with a project photodiode in place of dpantenna (plain ngspice, 2026-12-23)
-cost 194 s with the 5 ns step cap and 176 s without it, at 21429 and 17447 accepted timepoints. The cap therefore
-costs about a tenth of a run, but it was not dropped, because no whole run at every corner was made without it.
+At slow the matrix factorisation, not the device load, made the old channel slow: 160 of its 294 s. It is 17 of 60 s
+in the first cut of the redesign.
+
+The redesign
+------------
+
+The transient benches now simulate dhow_modulator, the channel without the sel and rst level shifters, except
+dark_recovery, which runs the whole channel. The mux decoder is two inverters and a NAND and an inverter a channel,
+without break-before-make delays (44 MOS in place of 112). The trim is static: a trim bit joins its weight's bottom
+plate to the main bottom plate or holds it on vss, so one switch pair moves each cycle and the six weight drivers
+are gone (46 MOS in the DAC logic in place of about 180). Each phase has one delay stage, and p1 and p2 drive the
+bottom-plate switches directly. The later mends of the review (current-starved delays and a delayed comparator
+strobe) added 8 MOS and about 60 timepoints a cycle.
+
+The timepoints follow the edges. In a 216-cycle run of commit d500edc at typical (schematic integrator) 653 points
+were accepted a cycle: 117 within 5 ns of the two clock edges (the clock's own inverter, the phase starts and the
+clock's level shifter), 147 at p1 falling and p2 rising with the packet, 204 at p2 falling and p1 rising with the
+comparator's decision, and about 185 on the 5 ns step cap between them.
+
+Settings
+--------
+
+Settings were tried on 20-cycle runs at typical and kept only if they also held over whole runs at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - result
+   * - no step cap
+     - 10% fewer iterations; whole runs stalled at typical (74 us, 41 us with rshunt)
+   * - reltol 2e-4, no cap
+     - 10% fewer iterations in 20 cycles; not run whole
+   * - reltol 5e-4 or 1e-3 with chgtol 1e-15
+     - stalled within 20 cycles
+   * - trtol 20
+     - stalled at 1.2 us
+   * - KLU
+     - 3% faster at typical and 26% at slow, but stalled the dark_recovery deck at 2.18 us where Sparse ran through
+   * - bypass
+     - no change in iterations or time
+   * - gmin 1e-15, rshunt 1e12, abstol 1e-14, trap
+     - no saving, and whole runs still stalled
+
+None was adopted. The step cap stays at 5 ns, and a stalled whole-channel run is run again at 2 ns and then 1 ns
+(doc/notes/timestep_stall.rst).
+
+Status
+------
+
+The budget of 1.9 s a cycle is missed, and CI's CPU time is close to its 200 minutes; both stand in the pending list
+(run_time). The README gives the CPU time of each whole-channel run of the last CI run.

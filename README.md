@@ -93,6 +93,18 @@ are built.
 
 Hold rst high for at least 20 us after power-up so that the bias has started, and release it on a falling clock edge.
 
+## Changing channels
+
+Change sel only in the half period after clk rises, and raise rst in the same half period. Release rst at the next
+falling clock edge, so that it is high for about a quarter period (244 ns). The reset shorts Cint and the OTA puts out
+at vcm, so the new channel starts from the normal range whatever the last one left. Without it, a dark channel whose
+net current flows into vin (junction leakage at 105 C, for example) rails out low, and the codes after the change are
+wrong but flagged valid. The decimator flags the first two codes after rst falls, so a change costs those two codes
+and no more.
+
+Keep the clock running whenever a lit channel is selected. With the clock stopped, the photocurrent rails out at avdd
+and extra ones follow once it returns; pulse rst as for a channel change after any gap in the clock.
+
 ## Run times
 
 One whole-channel run of 16 + 200 cycles took 1239 s of one thread at typical (about 21 minutes, 5.7 s a cycle) and
