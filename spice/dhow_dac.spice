@@ -45,10 +45,10 @@ XMp2_p p2 p2_slow avdd avdd sg13_hv_pmos w=4u l=0.45u
 XMp2_n p2 p2_slow vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Delay the comparator strobe from p1
-* A weak first stage moves the comparator's reset a few ns after the bottom plates open, still inside the gap;
-* with both on the same edge the ngspice timestep stalled there in most whole-channel runs
-XMstrobe_b_p strobe_b p1 avdd avdd sg13_hv_pmos w=0.5u l=3u
-XMstrobe_b_n strobe_b p1 vss vss sg13_hv_nmos w=0.5u l=3u
+* A weak first stage moves the comparator's reset about 5 ns after the bottom plates open, still 5 ns before p2
+* rises; with both on the same edge the ngspice timestep stalled there in most whole-channel runs
+XMstrobe_b_p strobe_b p1 avdd avdd sg13_hv_pmos w=0.5u l=8u
+XMstrobe_b_n strobe_b p1 vss vss sg13_hv_nmos w=0.5u l=8u
 XMstrobe_p strobe strobe_b avdd avdd sg13_hv_pmos w=2u l=0.45u
 XMstrobe_n strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.45u
 

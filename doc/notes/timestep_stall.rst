@@ -49,12 +49,17 @@ are plain ngspice with signoff's header, 216 cycles of the channel bench at 50 n
    * - comparator strobe about 5 ns after p1
      - typical, fast
      - both ran through
-   * - comparator strobe about 2 ns after p1 (the design now)
-     - slow
-     - stalled at 97.9 us
+   * - comparator strobe about 2 ns after p1
+     - typical, slow, fast
+     - typical and fast ran through; slow stalled at 97.9 us, and a `signoff sim` of the channel bench at slow on
+       the extracted core stalled at 127.2 us
+   * - comparator strobe about 5 ns after p1 (the design now), extracted core
+     - slow at 50 and 90 nA
+     - both ran through
 
 The bottom plates must open before the top plates, so the comparator's strobe was moved instead: a weak inverter
-delays it from p1 by about 2 ns, still 9 ns before p2 rises at slow and fast (dac bench). That does not remove every
-stall, so each whole-channel bench runs through dhow.run, which runs a stalled deck again with the step capped at 2
-ns and then 1 ns, as the trim command does, and prints the cap that the run needed (step_cap_ns). The stall stands in
-the pending list (timestep_stall) until no run needs the second try.
+delays it from p1 by about 5 ns, still 5.4 ns before p2 rises at slow and 5.2 ns at fast (dac bench). No run has
+shown that this removes every stall, so each whole-channel bench runs through dhow.run, which runs a stalled deck
+again with the step capped at 2 ns and then 1 ns, as the trim command does, and prints the cap that the run needed
+(step_cap_ns). A second try at slow costs about 6 s a cycle. The stall stands in the pending list (timestep_stall)
+until no run needs the second try.
