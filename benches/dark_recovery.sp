@@ -53,7 +53,7 @@ end
 
 * Time the select and reset handed to the decimator
 let change = start + change_cycle * period + period/4
-let release = start + change_cycle * period + period/2
+let release = start + change_cycle * period + 3*period/4
 let half_dvdd = v(dvdd)[0] / 2
 let sel_l_rise = -1
 let rst_l_rise = -1

@@ -2,13 +2,13 @@
 
 * Each bench sets photocurrent, neighbour, code, channel, next_channel and change_cycle before including this file,
 * and then instantiates the channel as Xchannel. A quarter period after clk rises in cycle change_cycle, sel moves to
-* next_channel and rst rises with it, and rst falls again at the next falling clk edge, as the README's rule asks.
+* next_channel and rst rises with it, and rst falls again a quarter period after clk falls, as the README's rule asks.
 
 .param period=976.6n
 .param start=200n
 .param release={start+8*period+period/2}
 .param change={start+change_cycle*period+period/4}
-.param change_release={start+change_cycle*period+period/2}
+.param change_release={start+change_cycle*period+3*period/4}
 
 * Supply both rails
 Vavdd avdd 0 {vdd}

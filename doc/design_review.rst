@@ -91,8 +91,8 @@ list (signoff/pending), which ``make test`` prints.
        about 7.8 mV a cycle, so the first one comes some 160 cycles later and the third code after the switch reads
        0, flagged valid, instead of about 82.
      - serious
-     - rst rises with every change of sel and falls at the next falling clock edge, so Cint is shorted and out is at
-       vcm before the first decision on the new channel (the README's rule for a channel change).
+     - rst rises with every change of sel and falls a quarter period after the next falling clock edge, so Cint is
+       shorted and out is at vcm at the first decision on the new channel (the README's rule for a channel change).
      - Rows dark_recovery_cycles and dark_recovery_rail of the project's own, at every corner. Without the reset pulse
        the same deck at typical counted all nine decisions after the change out of range (plain ngspice, 2026-12-23).
    * - S2
@@ -180,8 +180,9 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
    * - R21
      - rst fell 1.25 cycles after sel changed, so a change at bit 63 of a window flagged three codes instead of two.
      - minor
-     - rst falls at the falling clock edge of the same cycle, 244 ns after it rose; out is at vcm within 100 ns at
-       slow.
+     - rst falls a quarter period after the falling clock edge of the same cycle, 488 ns after it rose, so a
+       decimator that samples rst on the falling edge sees it in the cycle of the change; out is at vcm within 100 ns
+       at slow.
      - Rows dark_recovery_cycles at every corner.
    * - R22
      - The transient benches used dhow_modulator, whose reason (sel and rst hold still) is false for rst in every

@@ -95,9 +95,11 @@ Hold rst high for at least 20 us after power-up so that the bias has started, an
 
 ## Changing channels
 
-Change sel only in the half period after clk rises, and raise rst in the same half period. Release rst at the next
-falling clock edge, so that it is high for about a quarter period (244 ns). The reset shorts Cint and the OTA puts out
-at vcm, so the new channel starts from the normal range whatever the last one left. Without it, a dark channel whose
+Change sel only in the half period after clk rises, and raise rst in the same half period. Release rst in the half
+period after clk falls, so that rst is high across that falling edge, where the decimator samples it, and low again
+before the next rising edge (the benches hold it from a quarter period after the rising edge to a quarter period
+after the falling one, 488 ns). The reset shorts Cint and the OTA puts out at vcm, so the new channel starts from the
+normal range whatever the last one left. Without it, a dark channel whose
 net current flows into vin (junction leakage at 105 C, for example) rails out low, and the codes after the change are
 wrong but flagged valid. The decimator flags the first two codes after rst falls, so a change costs those two codes
 and no more.
