@@ -160,15 +160,16 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
      - The channel bench stalled the timestep at slow at 15.9 us, 88 ns after a rising clock edge, so three rows got no
        figure there.
      - serious
-     - Not fixed at its cause. The comparator's strobe is delayed from p1, which removed the stall in the runs of
-       doc/notes/timestep_stall.rst but not in every run, and every whole-channel bench runs through dhow.run, which
-       runs a stalled deck again at a 2 ns and then a 1 ns step cap.
+     - Not fixed at its cause. The stalls come at p1's falling edge; delaying the comparator's strobe from p1 did not
+       remove them (doc/notes/timestep_stall.rst). Every whole-channel bench runs through dhow.run, which runs a
+       stalled deck again at a 2 ns and then a 1 ns step cap.
      - Every whole-channel bench prints step_cap_ns. The stall stands in the pending list (timestep_stall).
    * - R19
      - A cycle cost 3.09 s at typical (20 and 40-cycle runs on a loaded machine) against the budget of 1.9 s, so CI's
-       cycles come to about 200 minutes of CPU.
+       cycles would come to about 200 minutes of CPU.
      - serious
-     - Not met. The run times are recorded with the runs that made them.
+     - Not met. In the CI run of 2026-12-23 a cycle cost 3.7 s at typical and 5.6 s at slow, and CI took 47 minutes
+       and 274 minutes of CPU on 8 cores. Three attempts are recorded in doc/notes/run_time.rst.
      - Run times in the README and doc/notes/run_time.rst; run_time in the pending list.
    * - R20
      - The 0.5/12 um inverters of the phase delays coupled their input edge into p1_slow and p2_slow, which swung to

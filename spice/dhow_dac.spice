@@ -23,6 +23,7 @@ XMp2_start_nb p2_start p1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 * Delay p1 through a current-starved inverter into a MIM load
 * Long devices with fixed gates sit between the switches and the output, so the input edge
 * couples only into the inner nodes; a long switching gate kicked the output a volt past the rails
+* The 12 um devices into 27 fF hold the non-overlap near 11 ns at every corner
 XMp1_slow_ps p1_slow_pmid p1_start avdd avdd sg13_hv_pmos w=0.5u l=0.45u
 XMp1_slow_pl p1_slow vss p1_slow_pmid avdd sg13_hv_pmos w=0.5u l=12u
 XMp1_slow_nl p1_slow avdd p1_slow_nmid vss sg13_hv_nmos w=0.5u l=12u
@@ -45,8 +46,8 @@ XMp2_p p2 p2_slow avdd avdd sg13_hv_pmos w=4u l=0.45u
 XMp2_n p2 p2_slow vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Delay the comparator strobe from p1
-* A weak first stage moves the comparator's reset about 5 ns after the bottom plates open, still 5 ns before p2
-* rises; with both on the same edge the ngspice timestep stalled there in most whole-channel runs
+* A weak first stage moves the comparator's reset about 5 ns after p1 falls and 5 ns before p2 rises, so its
+* kick-back on vcm comes after the top plates have left vcm
 XMstrobe_b_p strobe_b p1 avdd avdd sg13_hv_pmos w=0.5u l=8u
 XMstrobe_b_n strobe_b p1 vss vss sg13_hv_nmos w=0.5u l=8u
 XMstrobe_p strobe strobe_b avdd avdd sg13_hv_pmos w=2u l=0.45u

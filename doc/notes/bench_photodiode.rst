@@ -7,8 +7,9 @@ source beside it. At 1.3 V of reverse bias it holds 57.5 fF at -40 C and 61.0 fF
 of the diode alone, 2026-12-23).
 
 Channel runs stall the ngspice timestep now and then, and ngspice names a photodiode junction as the trouble. The
-photodiode is not the cause, and the cause is not found yet. The trim command runs a stalled run again with a smaller
-step cap, and the stall stands in the pending list (timestep_stall).
+photodiode is not the cause. In the redesigned channel the stalls come at p1's falling edge
+(doc/notes/timestep_stall.rst). Every whole-channel bench runs a stalled run again with a smaller step cap, and the
+stall stands in the pending list (timestep_stall).
 
 First photodiodes
 -----------------

@@ -140,8 +140,19 @@ Settings were tried on 20-cycle runs at typical and kept only if they also held 
 None was adopted. The step cap stays at 5 ns, and a stalled whole-channel run is run again at 2 ns and then 1 ns
 (doc/notes/timestep_stall.rst).
 
-Status
-------
+Three attempts
+--------------
 
-The budget of 1.9 s a cycle is missed, and CI's CPU time is close to its 200 minutes; both stand in the pending list
-(run_time). The README gives the CPU time of each whole-channel run of the last CI run.
+1. The redesign above took a cycle from 6.67 to 2.40 s at typical and from 14.70 to 3.00 s at slow, on the
+   schematic and a quiet machine, by halving the MOS and cutting a third of the timepoints.
+2. The simulator settings of the table above gave at most 10% and stalled whole runs, so none was kept.
+3. The extracted core's cost was measured and cut at the source: its parallel array units, merged into one device a
+   group with the same area and perimeter in a scratch netlist, saved 4% at typical (3.00 against 3.14 s a cycle);
+   the extraction as signoff writes it adds only 3% over the schematic at typical and 14% at slow (4.51 against
+   3.97 s a cycle), so the drawn core is not where the time goes. The merged netlist was not adopted.
+
+What is left is the cost of the edges themselves: about 650 accepted and 210 rejected timepoints a cycle at 3.5
+iterations each, on about 210 PSP transistors at 0.8 to 1.1 ms an iteration. Reaching 1.9 s a cycle with CI's
+eight jobs running side by side would need half the timepoints of a channel whose every block already switches only
+what it must, so the budget is out of reach for this channel and the kit's models, and it stands in the pending list
+(run_time) with the figures of the last CI run, which the README gives.

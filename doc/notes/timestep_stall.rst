@@ -58,8 +58,13 @@ are plain ngspice with signoff's header, 216 cycles of the channel bench at 50 n
      - both ran through
 
 The bottom plates must open before the top plates, so the comparator's strobe was moved instead: a weak inverter
-delays it from p1 by about 5 ns, still 5.4 ns before p2 rises at slow and 5.2 ns at fast (dac bench). No run has
-shown that this removes every stall, so each whole-channel bench runs through dhow.run, which runs a stalled deck
-again with the step capped at 2 ns and then 1 ns, as the trim command does, and prints the cap that the run needed
-(step_cap_ns). A second try at slow costs about 6 s a cycle. The stall stands in the pending list (timestep_stall)
-until no run needs the second try.
+delays it from p1 by about 5 ns, still 5.4 ns before p2 rises at slow and 5.2 ns at fast (dac bench). That did not
+remove the stall. In a CI check run of commit 67fb408 (2026-12-23, extracted core) three runs at slow stalled at the 5
+ns cap: the dark bench at 55.9 us and the trim checks at 10 and 90 nA at 141.8 and 188.7 us, each 29 to 30 ns after a
+rising clock edge, where p1 falls, 5 ns before the strobe. Every other whole-channel run of that CI run went through
+at 5 ns. So the comparator's reset is not the trigger, and the event at p1's falling edge stays unexplained.
+
+Each whole-channel bench therefore runs through dhow.run, which runs a stalled deck again with the step capped at 2
+ns and then 1 ns, as the trim command does, and prints the cap that the run needed (step_cap_ns). The three runs
+went through at the second try, at 2 ns, and with both tries they cost 1109, 2204 and 2434 s of CPU, of which the
+stalled tries had taken 358, 862 and 1144 s. The final CI run of commit 7eb0783 stalled at the same three places. The stall stands in the pending list (timestep_stall) until no run needs the second try.

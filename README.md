@@ -15,66 +15,93 @@ zero, so vref delivers one packet per cycle whatever the bit.
 ```
  pd0..pd3 --> MUX --> vin --+-- OTA -- out --> COMPARATOR --> bit --> LEVEL SHIFTERS (x5) --> bit_l, clk_l,
  (held at vcm    ^          +-- Cint -- int      (vs vcm)      ^                               sel0_l, sel1_l, rst_l
-  when off)      |                                             | strobe from p1
+  when off)      |                                             | strobe, p1 delayed
               sel[1:0]      DAC caps and switches <-- DAC phase generator <-- clk, rst, trim[5:0]
               BIAS: beta multiplier on rppd with start-up --> OTA bias current
 ```
 
 ## Results
 
-The decimator, the model and the drawn core are not built yet, and every row not yet met or built stands in
-`signoff/pending`, which `make test` prints.
+The model, the decimator and its flow, and the datasheet are not built yet, and every row not yet met or built
+stands in `signoff/pending`, which `make test` prints.
 
-All figures come from the schematic (transistors with estimated wire loads) in the `signoff run` that `.ci/run`
-made on a clean clone on 2026-12-23, which ended SIGNOFF OPEN. The worst corner is given where a row holds at every
-corner.
+The figures come from the `signoff run` that `.ci/run` made on a clean clone of commit 7eb0783 on 2026-12-23, which
+ended SIGNOFF OPEN on signoff/dhow_column.toml and SIGNOFF PASS on signoff/dhow_integrator.toml. Every bench
+simulated the extracted integrator core with the other blocks as schematics (transistors with estimated wire loads).
+The worst corner is given where a row holds at every corner.
 
 | row | limit | result | corner |
 |---|---|---|---|
-| ones-density error at 50 nA, mid trim code | at most 1.5 %FS at typical | 1.0 %FS (density 0.490) | typical |
-| ones-density error at 50 nA, untrimmed | at most 7 %FS | 5.0 %FS (fast 4.5 %FS) | slow |
-| analog supply current | at most 60 uA at typical | 19.6 uA (26.8 uA at fast) | typical |
-| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.072 %FS (offset 0.074 %FS, gain -1.49%) | typical |
-| error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.198 %FS | slow |
-| the same over five mismatch samples | at most 1 %FS | 0.024 %FS | typical |
+| ones-density error at 50 nA, mid trim code | at most 1.5 %FS at typical | 0.5 %FS (density 0.495) | typical |
+| ones-density error at 50 nA, untrimmed | at most 7 %FS | 4.0 %FS (-4.0 at slow, +4.0 at fast) | slow and fast |
+| analog supply current | at most 60 uA at typical | 28.6 uA (19.7 uA at slow, 41.8 uA at fast) | typical |
+| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.097 %FS (offset 0.102 %FS, gain -1.03%) | typical |
+| error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.171 %FS | fast |
+| the same over five mismatch samples | at most 1 %FS | 0.033 %FS | typical, sample 3 |
 | error at 10 nA after trim | at most 2 %FS | 0 %FS at every corner | every corner |
-| error at 90 nA after trim | at most 2 %FS | 0.5 %FS (0 at typical and slow) | fast |
-| OTA loop gain, smallest of four switch states | at least 55 dB | 72.9 dB | fast |
-| phase margin, smallest of four switch states | at least 60 deg | 71.5 deg | fast |
+| error at 90 nA after trim | at most 2 %FS | 0 %FS at every corner | every corner |
+| OTA loop gain, smallest of four switch states | at least 55 dB | 72.4 dB | fast |
+| phase margin, smallest of four switch states | at least 60 deg | 63.0 deg (reset state) | fast |
 | bias start-up from a 10 us ramp or a settled supply | at most 20 us | 7.0 us | slow |
+| integrator recovery after a channel change from a railed dark channel (own row) | at most 2 cycles | 0 cycles at every corner | every corner |
+| core loop gain and margin, drawn core alone (own rows) | at least 55 dB, 60 deg | 75.1 dB, 71.2 deg | fast |
 | SNDR after sinc2, model agreement | | not built yet | |
 | decimator bench, reset test and flow | | not built yet | |
 
-The trim code chosen at 27 C and 3.3 V was 31 at typical, 22 at slow and 42 at fast. With 200 counted cycles the
+The trim code chosen at 27 C and 3.3 V was 31 at typical, 23 at slow and 40 at fast. With 200 counted cycles the
 plain count moves in steps of 0.5 %FS, so 0 means that the count landed exactly on 20 and 180. The residue-corrected
-errors at 10 and 90 nA are +0.045 and -0.016 %FS at typical, +0.037 and -0.139 %FS at slow and -0.009 and -0.388 %FS
-at fast. The error at 10 and 90 nA is specified on the extracted core, which is not drawn yet.
+errors at 10 and 90 nA are +0.072 and +0.078 %FS at typical, +0.090 and +0.179 %FS at slow and +0.062 and +0.089 %FS
+at fast. The drawn core's bounding box is 24,503 um2, and it passed DRC with no error and LVS with a match.
 
-The channel bench also prints the integrator output at the first counted decision (1.087 V at typical, 1.362 V at
-slow, 1.238 V at fast), its range over the counted cycles (0.995 V at slow to 1.781 V at fast) and the gap from p2
-falling to the strobe (11.7 ns at slow to 12.6 ns at fast).
+The channel bench also prints the integrator output at the first counted decision (1.115 V at typical, 1.372 V at
+slow, 1.229 V at fast), its range over the counted cycles (1.042 V at slow to 1.714 V at fast) and the gap from p2
+falling to the strobe (14.1 ns at slow to 16.0 ns at fast). In the dark_recovery bench sel0_l and rst_l follow sel
+and rst within 1.9 ns at every corner.
 
-Channel runs stall the ngspice timestep now and then. The trim command runs a stalled run again with the step capped
-at 2 ns, and in this CI run the fast corner's search runs at codes 48, 41 and 42 needed that second try. The cause is
-not found, and it is not the bench photodiode (doc/notes/bench_photodiode.rst), so the stall stands in the pending
-list.
+Crossings of the corners (ff at 105 C and 3.0 V, ss at -40 C and 3.6 V, ss transistors with bcs passives, ff with wcs)
+were run once outside CI by `make crossings` on the drawn core, and every block's shortest bench met every limit there
+(doc/crossings.rst).
+
+## Drawn core
+
+The integrator core (the OTA, its switches and the capacitor array) is drawn by layout/dhow_integrator.tcl in Magic
+from the kit's device generators. The input pair is interdigitated ABBA, the tail and reference mirror and the sinks
+are common-centroid, and the array holds Cint, the main packet and the six trim weights in unit capacitors with a
+ring of dummies. The top plate has its own route between grounded tracks, and the coupling that remains is sized in:
+the schematic's main packet has one unit fewer than it would alone, so the extracted mid-code packet is 82.48 fF and
+every trim weight is within 1% of its binary value (AC runs on the extracted netlist at typical, 2026-12-23). Every
+bench of signoff/dhow_column.toml simulates the extracted core, and signoff/dhow_integrator.toml judges the drawn core
+alone: DRC, LVS, extraction, its own loop gain and margin, its area and the planted layout fault, a main-packet unit
+joined to weight 6's bottom plate, which LVS must catch.
+
+![drawn integrator core](doc/dhow_integrator.png)
 
 ## Setting up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3 with numpy and pytest, GNU make and `signoff`,
-the sign-off command that judges every row of the specification. Its last line is its verdict, and only
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayout with its Python module in
+`$PYTHON_EXE`, Python 3 with numpy and pytest, GNU make and `signoff`, the sign-off command that judges every row of
+the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is on the pending list.
 
-Run the whole channel at one corner (typical, slow or fast), with the supply and temperature of your choice:
+Run the whole channel at one corner (typical, slow or fast), with the supply and temperature of your choice. It
+reports the cycles simulated as it goes:
 
     make bench CORNER=typical VDD=3.3 TEMP=27
 
-Run the unit tests and `signoff run` on every configuration, then print the pending list:
+Draw the integrator core into build/layout/ and plot it into doc/dhow_integrator.png:
+
+    make layout
+
+Run the unit tests and `signoff run` on both configurations (signoff/dhow_column.toml for the channel,
+signoff/dhow_integrator.toml for the drawn core alone), then print the pending list:
 
     make test
 
-`make budget`, `make model`, `make layout`, `make decim` and `make datasheet` stop with an error until their parts
-are built.
+Run each block's shortest bench at the four crossings of the corners, outside CI, and write doc/crossings.rst:
+
+    make crossings
+
+`make budget`, `make model`, `make decim` and `make datasheet` stop with an error until their parts are built.
 
 ## Ports
 
@@ -109,20 +136,29 @@ and extra ones follow once it returns; pulse rst as for a channel change after a
 
 ## Run times
 
-One whole-channel run of 16 + 200 cycles took 1239 s of one thread at typical (about 21 minutes, 5.7 s a cycle) and
-3015 s at slow (about 50 minutes, 14 s a cycle), the trim bench's 10 nA runs in the CI run of 2026-12-23, against the
-budget of 7 and 15 minutes; see doc/notes/run_time.rst. The whole of `.ci/run` took 66 minutes of wall time on 8
-cores and 458 minutes of CPU in that run, against CI's 200 minutes of CPU; it would not fit CI's 120 minutes on a
-machine with 2 cores. Its verdict was SIGNOFF OPEN: every transistor row was met at every corner it names, everything
-else stood in the pending list, and the planted fault bias_no_startup failed its row as it must.
+In the CI run above `.ci/run` took 47 minutes of wall time on 8 cores and 274 minutes of CPU, against the
+specification's 30 minutes and the 200 minutes of CPU that let CI land on a machine with 2 cores. Both are missed and
+stand in the pending list (run_time). One whole-channel run of 16 + 200 cycles (the channel bench) took 799 s of one
+thread at typical (13.3 minutes, 3.7 s a cycle) and 1208 s at slow (20.1 minutes, 5.6 s a cycle), against the budget
+of 7 and 15 minutes, with the other jobs of CI running beside it. The first channel took 23 and 51 minutes.
+
+Whole-channel runs still stall the ngspice timestep now and then, always at p1's falling edge, and the cause is not
+fully found (doc/notes/timestep_stall.rst). Every whole-channel bench then runs the deck again with the step capped at
+2 ns and prints the cap it needed. In the CI run above three runs at slow needed it (the dark bench and both trim
+checks), and with both tries those runs took 988, 1935 and 2141 s of CPU; the slow trim was CI's longest job. doc/notes/run_time.rst has
+the cost of a cycle before and after the redesign, and the settings that were tried.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a block, and dhow_channel.spice, which joins them |
-| benches/ | ngspice decks of the benches |
-| dhow/ | measurement code: plain and residue-corrected ones density, and the figures of the channel benches |
-| tests/ | unit tests of the measurement code, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and a note on each design failure met so far |
+| spice/ | one subcircuit a block, and dhow_channel.spice, which joins them (dhow_modulator is the channel without its sel and rst shifters) |
+| benches/ | ngspice decks of the benches; stimulus.sp is the channel benches' shared stimulus |
+| layout/ | the Magic script that draws the integrator core, and the script that plots it |
+| dhow/ | measurement code (plain and residue-corrected ones density, the channel benches' figures), the trim command, the runner of the whole-channel benches, `make bench` and `make crossings` |
+| tests/ | unit tests, and the planted faults in tests/faults/ |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings |
+| doc/ | the design review table, the crossings page, the plot of the drawn core and a note on each design failure met so far |
+
+doc/dhow_integrator.png is made by layout/plot.py from the GDS that `make layout` draws.
