@@ -104,11 +104,11 @@ could not be read.
      - met
    * - dac
      - fast_hot_low
-     - nonoverlap_ns = 14.37 (at least 5 ns); errors = 0 (at most 0)
+     - nonoverlap_ns = 14.47 (at least 5 ns); errors = 0 (at most 0)
      - met
    * - dac
      - slow_cold_high
-     - nonoverlap_ns = 8.99 (at least 5 ns); errors = 0 (at most 0)
+     - nonoverlap_ns = 8.998 (at least 5 ns); errors = 0 (at most 0)
      - met
    * - dac
      - ss_bcs
@@ -116,23 +116,23 @@ could not be read.
      - met
    * - dac
      - ff_wcs
-     - nonoverlap_ns = 10.63 (at least 5 ns); errors = 0 (at most 0)
+     - nonoverlap_ns = 10.7 (at least 5 ns); errors = 0 (at most 0)
      - met
    * - dark
      - fast_hot_low
-     - error_pct = 0.172 (at most 1 %FS)
+     - error_pct = 0.1724 (at most 1 %FS)
      - met
    * - dark
      - slow_cold_high
-     - error_pct = 0.1623 (at most 1 %FS)
+     - error_pct = 0.1621 (at most 1 %FS)
      - met
    * - dark
      - ss_bcs
-     - error_pct = 0.1804 (at most 1 %FS)
+     - error_pct = 0.1809 (at most 1 %FS)
      - met
    * - dark
      - ff_wcs
-     - error_pct = 0.1624 (at most 1 %FS)
+     - error_pct = 0.1623 (at most 1 %FS)
      - met
 
 Each run's log and folder are under build/crossings in the copy of the project that ran them.

@@ -59,8 +59,9 @@ falling to the strobe (14.1 ns at slow to 16.0 ns at fast). In the dark_recovery
 and rst within 1.9 ns at every corner.
 
 Crossings of the corners (ff at 105 C and 3.0 V, ss at -40 C and 3.6 V, ss transistors with bcs passives, ff with wcs)
-were run once outside CI by `make crossings` on the drawn core, and every block's shortest bench met every limit there
-(doc/crossings.rst).
+were run once outside CI by `make crossings` on commit ff37499, whose circuits are those of the CI run, with the
+drawn core. Every block's shortest bench met every limit there (doc/crossings.rst); the dark bench at ss, -40 C and
+3.6 V needed the second try at a 2 ns step cap.
 
 ## Drawn core
 
@@ -123,13 +124,13 @@ Hold rst high for at least 20 us after power-up so that the bias has started, an
 ## Changing channels
 
 Change sel only in the half period after clk rises, and raise rst in the same half period. Release rst in the half
-period after clk falls, so that rst is high across that falling edge, where the decimator samples it, and low again
+period after clk falls, so that rst is high across that falling edge, where the decimator is to sample it, and low again
 before the next rising edge (the benches hold it from a quarter period after the rising edge to a quarter period
 after the falling one, 488 ns). The reset shorts Cint and the OTA puts out at vcm, so the new channel starts from the
 normal range whatever the last one left. Without it, a dark channel whose
 net current flows into vin (junction leakage at 105 C, for example) rails out low, and the codes after the change are
-wrong but flagged valid. The decimator flags the first two codes after rst falls, so a change costs those two codes
-and no more.
+wrong but flagged valid. The decimator, which is not built yet, is to flag the first two codes after rst falls, so that a
+change costs those two codes and no more.
 
 Keep the clock running whenever a lit channel is selected. With the clock stopped, the photocurrent rails out at avdd
 and extra ones follow once it returns; pulse rst as for a channel change after any gap in the clock.
