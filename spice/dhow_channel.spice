@@ -15,8 +15,8 @@ Xshift_rst rst rst_l avdd dvdd vss dhow_level_shifter
 .ends dhow_channel
 
 * Channel without the control shifters
-* The transient benches use this cell, because sel and rst hold still through their runs and their three
-* shifters would add 24 idle MOS to every Newton iteration; the level_shifter bench covers that cell.
+* The channel, dark, inl and trim benches use this cell, because their figures come from bit_l and out alone and
+* the three control shifters would add 24 MOS to every Newton iteration; dark_recovery runs dhow_channel whole.
 
 .subckt dhow_modulator avdd vss dvdd pd0 pd1 pd2 pd3 vref vcm clk rst sel0 sel1
 + trim0 trim1 trim2 trim3 trim4 trim5 bit_l clk_l

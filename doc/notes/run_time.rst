@@ -93,6 +93,11 @@ with eight, at the same iteration count.
      - 0.92
      - 213
 
+The design of commit 7eb0783 (strobe 5 ns after p1) was measured again in its CI run of 2026-12-23 rather than in a
+20-cycle scratch run: the channel bench, 216 cycles on the extracted core with CI's other jobs beside it, took 799 s
+at typical (3.70 s a cycle) and 1208 s at slow (5.59 s a cycle), from the CPU that dhow.run printed. The busy machine
+accounts for most of the rise over the table's figures.
+
 At slow the matrix factorisation, not the device load, made the old channel slow: 160 of its 294 s. It is 17 of 60 s
 in the first cut of the redesign.
 
