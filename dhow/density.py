@@ -17,15 +17,15 @@ class MeasureError(ValueError):
     """A waveform file or signal that can't give a figure."""
 
 
-def load_waveforms(path):
-    """{column name as written: values} of a wrdata file with vector names."""
+def load_waveforms(path, first="time"):
+    """{column name as written: values} of a wrdata file with vector names, its first column named first."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
     with open(path) as stream:
         names = stream.readline().split()
-        if not names or names[0].lower() != "time":
-            raise MeasureError(f"{path} does not begin with a line of names starting with time")
+        if not names or names[0].lower() != first:
+            raise MeasureError(f"{path} does not begin with a line of names starting with {first}")
         try:
             with warnings.catch_warnings():
                 warnings.simplefilter("ignore")
@@ -41,7 +41,7 @@ def load_waveforms(path):
         raise MeasureError(f"{path} holds a value that is not finite on line {line}")
     if np.any(np.diff(rows[:, 0]) < 0):
         line = np.flatnonzero(np.diff(rows[:, 0]) < 0)[0] + 3
-        raise MeasureError(f"{path} goes back in time on line {line}")
+        raise MeasureError(f"{path} goes back in {first} on line {line}")
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 

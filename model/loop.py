@@ -22,7 +22,9 @@ class Loop:
     with x_k = I_k*T/Q and n_k white noise of rms noise packets (kT/C and
     shot noise together). The state is held inside [low, high], the swing of
     out about vcm in packets, so an over-range input rails the integrator.
-    A cycle with reset set forces u to zero before its decision.
+    A cycle with reset set forces u to zero before its decision. A profile
+    (u, p) makes the leakage follow the state, as the OTA's gain falls
+    towards the ends of its swing; it then stands in for leak.
     """
 
     packet: float = 1.0
@@ -31,6 +33,7 @@ class Loop:
     noise: float = 0.0
     low: float = -np.inf
     high: float = np.inf
+    profile: tuple = None
 
     def run(self, current, reset=None, state=0.0, seed=1):
         """Bits b_k (0 or 1) for the photocurrent I_k in amperes of every cycle."""
@@ -40,10 +43,12 @@ class Loop:
             raise ValueError(f"{len(reset)} reset flags for {len(x)} cycles")
         n = np.random.default_rng(seed).normal(0.0, self.noise, len(x)) if self.noise else np.zeros(len(x))
         bits = np.zeros(len(x), np.int8)
+        states, leaks = self.profile if self.profile is not None else ([0.0], [self.leak])
         u = state
         for k in range(len(x)):
             if reset[k]:
                 u = 0.0
             bits[k] = u > self.offset
-            u = min(max(self.leak * u + x[k] - self.packet * bits[k] + n[k], self.low), self.high)
+            leak = np.interp(u, states, leaks)
+            u = min(max(leak * u + x[k] - self.packet * bits[k] + n[k], self.low), self.high)
         return bits

@@ -1,0 +1,48 @@
+* Whole channel at 50 nA for the model's agreement
+
+* Light every channel at 50 nA
+.param photocurrent=50n
+.param neighbour=50n
+.param code=32
+.param channel=0
+.param next_channel=0
+.param change_cycle=1e6
+
+.include stimulus.sp
+.include modulator.sp
+.include ../spice/dhow_channel.spice
+
+.control
+set num_threads=1
+save v(clk_l) v(bit_l) v(xchannel.out) v(vcm)
+
+* Stop every 29 cycles to report progress
+let period = 976.6n
+let start = 200n
+let total = 116
+let cycles = 29
+while cycles lt total
+  let stop_time = start + cycles * period
+  stop when time = $&stop_time
+  let cycles = cycles + 29
+end
+
+* Cap the step at 5 ns, because longer steps stalled the timestep in the first channel runs
+tran 20n 113.6u 0 5n
+let cycles = 29
+while cycles lt total
+  shell echo "agreement: cycles $&cycles of $&total" >&2
+  resume
+  let cycles = cycles + 29
+end
+
+* Write the waveforms for the counting script
+let clk_l = v(clk_l)
+let bit_l = v(bit_l)
+let out = v(xchannel.out)
+let vcm = v(vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata agreement.data clk_l bit_l out vcm
+.endc
+.end
