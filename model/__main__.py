@@ -36,7 +36,6 @@ def budget(fitted, sndr):
     """[(term, input-referred rms in band in A, source)] and the SNDR that their sum allows."""
     full_scale = theory.FULL_SCALE
     ideal = math.sqrt(theory.inband_quantization_power()) * full_scale
-    leaky = math.sqrt(theory.inband_quantization_power(leak=fitted.leak)) * full_scale
     terms = [
         ("quantization noise", ideal, "model, first-order NTF with step^2/12"),
         ("kT/C of two samplings", theory.inband_rms(theory.charge_to_current_density(fitted.ktc_charge_power)),
@@ -45,8 +44,8 @@ def budget(fitted, sndr):
          "model, 2qI with the dark current from the bench photodiode"),
         ("photodiode thermal noise", theory.inband_rms(theory.thermal_current_density(fitted.photodiode_conductance_s, fitted.temp_c)),
          "model, 4kTG with G from the bench photodiode"),
-        ("integrator leakage from finite gain", math.sqrt(max(leaky ** 2 - ideal ** 2, 0.0)),
-         "model, NTF zero at the fitted leakage factor"),
+        ("integrator leakage from finite gain", math.sqrt(theory.leakage_floor_power(leak=fitted.leak)) * full_scale,
+         "model, the NTF floor (1 - p)^2 at the fitted leakage factor"),
         ("clock jitter of 50 ps rms", theory.inband_rms(theory.charge_to_current_density(
             theory.jitter_charge_power(BUDGET_CURRENT, fitted.jitter_s))), "model, jitter assumed"),
     ]

@@ -36,6 +36,11 @@ def inband_quantization_power(ratio=RATIO, step=1.0, leak=1.0):
     return quantization_power(step) * integral / np.pi
 
 
+def leakage_floor_power(ratio=RATIO, leak=1.0, step=1.0):
+    """In-band power of the floor (1 - p)^2 that leakage leaves in |NTF|^2 at DC: (step^2/12) * (1 - p)^2 / R."""
+    return quantization_power(step) * (1 - leak) ** 2 / ratio
+
+
 def sqnr_first_order(ratio=RATIO, level_db=-3.0, step=1.0):
     """Analytic SQNR in dB of the linear first-order model with a full scale of one step.
 

@@ -36,6 +36,11 @@ def test_leakage_raises_the_inband_noise():
     assert theory.inband_quantization_power(64, leak=0.97) > 2 * theory.inband_quantization_power(64)
 
 
+def test_leakage_floor_of_one_percent():
+    assert theory.leakage_floor_power(64, 0.99) == pytest.approx(1e-4 / 12 / 64)
+    assert theory.leakage_floor_power(64, 1.0) == 0
+
+
 def test_ntf_has_its_zero_at_dc():
     assert abs(theory.ntf(0.0)) == pytest.approx(0.0)
     assert abs(theory.ntf(theory.CLOCK / 2)) == pytest.approx(2.0)
