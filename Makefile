@@ -53,7 +53,11 @@ layout: gds
 	@echo "plotting doc/dhow_integrator.png"
 	@$(PYTHON_EXE) layout/plot.py build/layout/dhow_integrator.gds doc/dhow_integrator.png
 
+# Run the decimator through the stock OpenROAD flow
+decim:
+	@$(PYTHON) flow/run.py
+
 # Parts not built yet
-budget model decim datasheet:
+budget model datasheet:
 	@echo "error: 'make $@' is not built yet; it is listed in signoff/pending" >&2
 	@exit 1

@@ -102,7 +102,23 @@ Run each block's shortest bench at the four crossings of the corners, outside CI
 
     make crossings
 
-`make budget`, `make model`, `make decim` and `make datasheet` stop with an error until their parts are built.
+Run the decimator, rtl/dhow_decimator.sv, through the stock OpenROAD flow for ihp-sg13g2 (under `$FLOW_HOME`) into
+build/flow/, then time the routed design at the slow and the fast corner:
+
+    make decim
+
+It starts from an empty build/flow/ every time, reports each stage as it goes, and ends with the figures in the table
+below. Each corner is timed in its own OpenROAD session, with only that corner's Liberty, the parasitics extracted from
+the routed design and a 5% derate (late 1.05, early 0.95). The flow and the timing use two threads.
+
+| figure | what it counts |
+|---|---|
+| violations | routing DRC violations left by the detailed router's last iteration, plus nets that break the antenna rule at the flow's last antenna check after routing |
+| setup_slack_slow_ns, setup_slack_fast_ns | worst setup, recovery and max-delay slack |
+| hold_slack_slow_ns, hold_slack_fast_ns | worst hold and removal slack |
+| area_um2 | area of the standard cells, fill cells aside |
+
+`make budget`, `make model` and `make datasheet` stop with an error until their parts are built.
 
 ## Ports
 
@@ -156,6 +172,7 @@ the cost of a cycle before and after the redesign, and the settings that were tr
 | spice/ | one subcircuit a block, and dhow_channel.spice, which joins them (dhow_modulator is the channel without its sel and rst shifters) |
 | benches/ | ngspice decks of the benches; stimulus.sp is the channel benches' shared stimulus |
 | layout/ | the Magic script that draws the integrator core, and the script that plots it |
+| flow/ | the decimator's flow script, its ORFS configuration, the SDC and the timing script |
 | dhow/ | measurement code (plain and residue-corrected ones density, the channel benches' figures), the trim command, the runner of the whole-channel benches, `make bench` and `make crossings` |
 | tests/ | unit tests, and the planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
