@@ -13,6 +13,12 @@ def case(name):
     return (CASES / name).read_text()
 
 
+def swapped(text):
+    """The same report with its two paths in the other order."""
+    first, second = text.split("\n\n\nStartpoint:")
+    return "Startpoint:" + second.rstrip("\n") + "\n\n\n" + first + "\n\n\n"
+
+
 def test_routing_counts_the_last_iteration():
     assert run.route_violations(case("route_clean.log")) == 0
     assert run.route_violations(case("route_left.log")) == 3
@@ -37,14 +43,18 @@ def test_missing_or_garbled_antenna_check_fails(name):
     print(error.value)
 
 
-@pytest.mark.parametrize("name", ["setup_async_first.rpt", "setup_clock_first.rpt"])
-def test_setup_takes_the_worst_group_in_either_order(name):
-    assert run.worst_slack(case(name)) == pytest.approx(242.9829, abs=1e-6)
+@pytest.mark.parametrize("order", [str, swapped])
+def test_setup_takes_the_worst_group_in_either_order(order):
+    report = order(case("setup_async_first.rpt"))
+    assert report.count("slack (MET)") == 2
+    assert run.worst_slack(report) == pytest.approx(242.9829, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["hold_violated_last.rpt", "hold_violated_first.rpt"])
-def test_hold_keeps_the_sign_of_a_violation_in_either_order(name):
-    assert run.worst_slack(case(name)) == pytest.approx(-0.0213, abs=1e-6)
+@pytest.mark.parametrize("order", [str, swapped])
+def test_hold_keeps_the_sign_of_a_violation_in_either_order(order):
+    report = order(case("hold_violated_last.rpt"))
+    assert report.count("slack (") == 2
+    assert run.worst_slack(report) == pytest.approx(-0.0213, abs=1e-6)
 
 
 @pytest.mark.parametrize("name", ["no_paths.rpt", "setup_garbled.rpt", "setup_sign_mismatch.rpt", "timing_slow.log"])
