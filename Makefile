@@ -57,7 +57,17 @@ layout: gds
 decim:
 	@$(PYTHON) flow/run.py
 
-# Parts not built yet
-budget model datasheet:
-	@echo "error: 'make $@' is not built yet; it is listed in signoff/pending" >&2
-	@exit 1
+# Fit the model at one corner and print its SNDR, or its error budget
+MODEL_RUN := build/signoff/dhow_column.sim.model/spec/model/$(CORNER)/command.log
+
+model:
+	@signoff sim $(CONFIG) model --corner $(CORNER)
+	@grep -v "^budget:" $(MODEL_RUN) | grep -v "started\|ended with"
+
+budget:
+	@signoff sim $(CONFIG) model --corner $(CORNER) > /dev/null
+	@grep "^budget:" $(MODEL_RUN) || { echo "error: the model run printed no budget; see $(MODEL_RUN)" >&2; exit 1; }
+
+# Write the datasheet from the last signoff run
+datasheet:
+	@$(PYTHON) -m dhow.datasheet

@@ -22,7 +22,7 @@ list (signoff/pending), which ``make test`` prints.
      - serious
      - The model's linear path is tested against 47.8 dB within 1 dB, and the SNDR row runs the bit-true model at a
        coherent tone near 1 kHz, averaged over four start phases.
-     - Not built yet (model).
+     - tests/test_model.py (the linear path within 1 dB of 47.8 dB) and row sndr.
    * - R2
      - A beta multiplier stuck at zero settles to a steady leakage current, so a start-up row taken against the run's
        own final value passes.
@@ -47,7 +47,7 @@ list (signoff/pending), which ``make test`` prints.
      - Six 200-cycle counts of a linear channel with 2.3% gain error read 0.70% FS endpoint INL.
      - moderate
      - The inl, dark and agreement benches use residue-corrected densities.
-     - Row inl; unit tests of the correction (tests/test_density.py).
+     - Rows inl, dark_error and model_agreement; unit tests of the correction (tests/test_density.py).
    * - R6
      - A trim at 50 nA with a 0.2% bow leaves -0.32% FS at 90 nA.
      - moderate
@@ -74,7 +74,8 @@ list (signoff/pending), which ``make test`` prints.
      - moderate
      - sel is synchronous with matched latency, rst reaches the decimator through a fifth level shifter, and the
        first two codes after each event, and every code of 4096 with the two that follow, are flagged.
-     - Not built yet (decimator); the fifth level shifter is in the channel.
+     - Row decim_bench, with cases for each flag and the planted fault decim_one_code_short; row decim_reset; the
+       fifth level shifter is in the channel.
    * - R11
      - The CI run count left out mismatch samples and planted faults.
      - moderate
@@ -115,8 +116,9 @@ list (signoff/pending), which ``make test`` prints.
      - The third code after a switch can hold bits from two cycles after it, so an integrator railed low by a dark
        channel gives a wrong code flagged valid. This is case S1 seen from the decimator.
      - serious
-     - The reset pulse with every channel change (see S1).
-     - Rows dark_recovery_cycles and dark_recovery_rail.
+     - The reset pulse with every channel change (see S1), and the decimator's flags for the two codes after it.
+     - Rows dark_recovery_cycles and dark_recovery_rail; the switch cases of the decimator bench at bits 0, 1, 62
+       and 63 of a window.
    * - R15
      - In the CI run of 2026-12-22 a fast-corner trim search run stopped with "timestep too small" at 5.13 us, named
        at the area diode of an off channel's dpantenna, so the trim rows printed no figure there.
@@ -139,7 +141,7 @@ list (signoff/pending), which ``make test`` prints.
        follow once the clock returns, in codes that would be flagged valid.
      - moderate
      - The clock must run whenever a lit channel is selected, and rst must follow any gap.
-     - Not built yet (datasheet usage rules).
+     - The README's and the datasheet's usage rules.
 
 Review of the changed channel
 -----------------------------

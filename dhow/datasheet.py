@@ -1,0 +1,294 @@
+"""Datasheet from a signoff run"""
+
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("typical", "slow", "fast")
+CONDITIONS = {"typical": "tt, 3.3 V, 27 C", "slow": "ss, 3.0 V, -40 C, wcs passives", "fast": "ff, 3.6 V, 105 C, bcs passives"}
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+# Rows of the datasheet: (row, characteristic, unit, limit, source)
+ROWS = [
+    ("channel_error_untrimmed", "ones-density error at 50 nA, mid trim code", "%FS", "at most 7", "extracted"),
+    ("density_error_10na", "ones-density error at 10 nA after trim", "%FS", "at most 2", "extracted"),
+    ("density_error_90na", "ones-density error at 90 nA after trim", "%FS", "at most 2", "extracted"),
+    ("inl", "INL, six currents from 5 to 95 nA", "%FS", "at most 1", "extracted"),
+    ("dark_error", "error at 2 nA, three channels off at 100 nA", "%FS", "at most 1", "extracted"),
+    ("supply_current", "analog supply current", "uA", "at most 60", "extracted"),
+    ("ota_gain", "OTA loop gain, smallest of four switch states", "dB", "at least 55", "extracted"),
+    ("ota_phase_margin", "phase margin, smallest of four switch states", "deg", "at least 60", "extracted"),
+    ("bias_startup", "bias start-up from a 10 us ramp", "us", "at most 20", "schematic"),
+    ("dark_recovery_cycles", "decisions out of range after a channel change", "cycles", "at most 2", "extracted"),
+    ("sndr", "SNDR, -3 dBFS at 1.05 kHz after sinc2, 8 kHz band", "dB", "at least 48", "model"),
+    ("model_agreement", "model against transistors at 50 nA", "%FS", "at most 1", "model and extracted"),
+]
+SOURCES = {
+    "extracted": "transistors, with the integrator core extracted from its layout and the other blocks as schematics",
+    "schematic": "transistors, schematic with estimated wire loads",
+    "model": "the bit-true model fitted to block runs at that corner (integrator core extracted)",
+    "model and extracted": "the model against a transistor run with the extracted core",
+}
+
+
+class DatasheetError(RuntimeError):
+    """A run that can't give the datasheet's figures."""
+
+
+def read_values(path):
+    """{(row, corner): value} of a signoff values.csv; mismatch samples are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no values file {path}; run signoff first")
+    values = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path} has no row, where and value columns")
+        for line, record in enumerate(reader, start=2):
+            if " sample " in record["where"]:
+                continue
+            try:
+                values[(record["row"], record["where"])] = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path} line {line}: {record['value']!r} is not a number") from None
+    return values
+
+
+def read_figures(path):
+    """{name: value} of the "name = number" lines of a bench's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no log {path}")
+    return {name: float(value) for name, value in FIGURE.findall(path.read_text(errors="replace"))}
+
+
+def cell(values, row, corner):
+    value = values.get((row, corner))
+    return "" if value is None else f"{value:.4g}"
+
+
+def over_range_recovery(figures, current=50e-9, full_scale=100e-9):
+    """Cycles for the railed integrator to come back within one packet of vcm: (u_high - 1)/(1 - I/IFS)."""
+    high = (figures["out_high_v"] - 1.3) / figures["packet_step_v"]
+    return math.ceil((high - 1) / (1 - current / full_scale))
+
+
+def error_plot(values, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # Plot the errors at each corner
+    rows = [("channel_error_untrimmed", "50 nA, mid code"), ("density_error_10na", "10 nA, trimmed"),
+            ("density_error_90na", "90 nA, trimmed"), ("dark_error", "2 nA, dark")]
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    width = 0.25
+    for index, corner in enumerate(CORNERS):
+        heights = [values.get((row, corner), np.nan) for row, _ in rows]
+        axes.bar(np.arange(len(rows)) + (index - 1) * width, heights, width, label=corner)
+    axes.axhline(2, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xticks(np.arange(len(rows)), [label for _, label in rows])
+    axes.set_ylabel("|error| (%FS)")
+    axes.legend(frameon=False)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def spectrum_plot(figures, path, codes=1024, frequency_bin=67):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from model.__main__ import bit_true_records
+    from model.loop import Loop
+
+    # Rebuild the loop from the printed fit
+    loop = Loop(packet=figures["packet"], leak=figures["leak"],
+                offset=figures["comparator_offset_mv"] * 1e-3 / figures["packet_step_v"],
+                low=(figures["out_low_v"] - 1.3) / figures["packet_step_v"],
+                high=(figures["out_high_v"] - 1.3) / figures["packet_step_v"])
+    record = bit_true_records(loop, codes, frequency_bin, phases=(0,))[0]
+    spectrum = np.abs(np.fft.rfft((record - record.mean()) / 4096)) ** 2
+    spectrum_db = 10 * np.log10(np.maximum(spectrum / spectrum[frequency_bin], 1e-20))
+    frequency = np.arange(len(spectrum)) * 16e3 / codes
+
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    axes.plot(frequency[1:] / 1e3, spectrum_db[1:], linewidth=0.7)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("power (dBc)")
+    axes.set_ylim(-120, 5)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def write(run, name, output):
+    spec = Path(run) / "spec"
+    values = read_values(spec / "values.csv")
+    model = {corner: read_figures(spec / "model" / corner / "command.log") for corner in CORNERS}
+    flow = read_figures(spec / "flow" / "typical" / "command.log")
+    worst = min(CORNERS, key=lambda corner: model[corner]["sndr_db"])
+    doc = output.parent
+    print(f"datasheet: {len(values)} values from {spec}", file=sys.stderr)
+
+    # Draw the plots
+    error_plot(values, doc / "datasheet_error.png")
+    spectrum_plot(model[worst], doc / "datasheet_spectrum.png")
+
+    lines = [TEXT_HEAD.format(name=name)]
+    lines.append("| characteristic | unit | limit | " + " | ".join(CORNERS) + " | source |")
+    lines.append("|---|---|---|---|---|---|---|")
+    for row, text, unit, limit, source in ROWS:
+        lines.append(f"| {text} | {unit} | {limit} | " + " | ".join(cell(values, row, corner) for corner in CORNERS) + f" | {source} |")
+    lines.append("")
+    lines.append("The corners are " + ", ".join(f"{corner} ({CONDITIONS[corner]})" for corner in CORNERS) + ". "
+                 + " ".join(f"A figure marked {key} comes from {text}." for key, text in SOURCES.items()))
+    lines.append("")
+    lines.append("## Model")
+    lines.append("")
+    lines.append("The model is fitted at each corner to block runs of the integrator, the DAC, the comparator and the bias. "
+                 "Its noise figures are estimates from .noise, because ngspice has no periodic noise analysis.")
+    lines.append("")
+    names = [("ota_gain_db", "OTA gain in reset", "dB"), ("ota_unity_mhz", "loop crossover in p2 with a one", "MHz"),
+             ("slew_v_per_us", "slew rate of out", "V/us"), ("packet", "packet at mid code", "IFS*T"),
+             ("out_low_v", "lowest out, open loop", "V"), ("out_high_v", "highest out, open loop", "V"),
+             ("comparator_offset_mv", "comparator offset", "mV"), ("ktc_charge_fc", "kT/C charge a cycle, estimate from .noise", "fC"),
+             ("sndr_db", "SNDR of the bit-true model", "dB")]
+    lines.append("| figure | unit | " + " | ".join(CORNERS) + " |")
+    lines.append("|---|---|---|---|---|")
+    for key, text, unit in names:
+        lines.append(f"| {text} | {unit} | " + " | ".join(f"{model[corner][key]:.4g}" for corner in CORNERS) + " |")
+    lines.append("")
+    lines.append(f"Budget at the {worst} corner, input-referred in the 8 kHz band:")
+    lines.append("")
+    budget = [line.split("budget: ", 1)[1] for line in (spec / "model" / worst / "command.log").read_text().splitlines()
+              if line.startswith("budget: ")]
+    if not budget:
+        raise DatasheetError(f"the model run at {worst} printed no budget")
+    lines.extend(f"- {line}" for line in budget)
+    lines.append("")
+    lines.append(f"![SNDR spectrum](datasheet_spectrum.png)")
+    lines.append("")
+    lines.append(f"The spectrum is of one record (start phase 0) of the model rebuilt from the fit at the {worst} corner, "
+                 "with the leakage at vcm and without noise.")
+    lines.append("")
+    recovery = {corner: over_range_recovery(model[corner]) for corner in CORNERS}
+    lines.append(TEXT_USE.format(recovery=max(recovery.values()), worst=max(recovery, key=recovery.get)))
+    lines.append(TEXT_AREA.format(area=flow["area_um2"], setup=min(flow["setup_slack_slow_ns"], flow["setup_slack_fast_ns"]),
+                                  hold=min(flow["hold_slack_slow_ns"], flow["hold_slack_fast_ns"])))
+    output.write_text("\n".join(lines) + "\n")
+    print(f"datasheet: wrote {output}", file=sys.stderr)
+
+
+TEXT_HEAD = """# dhow-column datasheet
+
+<!-- Written by `make datasheet` (dhow/datasheet.py) from {name}. Do not edit by hand. -->
+
+dhow-column converts the photocurrent of one of four photodiodes into a bitstream and then into 13-bit codes at
+16 kS/s. A guarded 4:1 multiplexer connects the selected photodiode to the virtual ground of a switched-capacitor
+integrator, and a first-order single-bit loop returns one charge packet a cycle on every one, so the ones density is
+I/IFS with IFS = 100 nA. A sinc2 decimator of 64 on the logic rail flags the codes that a channel change, a reset or
+an over-range input disturbs.
+
+## Features
+
+- 0 to 100 nA full scale, 2 %FS after a one-point gain trim at every corner from -40 to 105 C and 3.0 to 3.6 V
+- Off photodiodes held at vcm, so a newly selected one dumps no charge
+- Reference charge drawn once a cycle whatever the bit, so vref droop is a gain error that the trim removes
+- Six-bit static gain trim in steps under 1%
+- Analog supply 3.0 to 3.6 V, logic rail 1.08 to 1.32 V, clock 1.024 MHz
+
+```
+ pd0..pd3 --> MUX --> vin --+-- OTA -- out --> COMPARATOR --> bit --> LEVEL SHIFTERS (x5) --> DECIMATOR --> code[12:0]
+ (held at vcm    ^          +-- Cint -- int      (vs vcm)      ^                                            valid, chan
+  when off)      |                                             | strobe                                     strobe
+              sel[1:0]      DAC caps and switches <-- DAC phase generator <-- clk, rst, trim[5:0]
+              BIAS: beta multiplier on rppd with start-up --> OTA bias current
+```
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| avdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
+| dvdd | supply | 1.08 to 1.32 V | logic rail |
+| pd0 .. pd3 | in | analog | photodiode cathodes, anodes on vss |
+| vref | in | 1.2 V | DAC reference |
+| vcm | in | 1.3 V | virtual ground and comparator threshold |
+| clk | in | avdd | 1.024 MHz clock |
+| rst | in | avdd | integrator reset, active high |
+| sel0, sel1 | in | avdd | channel select |
+| trim0 .. trim5 | in | avdd | static gain trim |
+| rst_n | in | dvdd | decimator reset, active low |
+| code[12:0], valid, chan[1:0], strobe | out | dvdd | decimator outputs |
+
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| avdd | 3.0 | 3.3 | 3.6 | V |
+| dvdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 105 | C |
+| clock | | 1.024 | | MHz |
+| photocurrent | 0 | | 100 | nA |
+
+## Electrical characteristics
+
+![error over the corners](datasheet_error.png)
+"""
+
+TEXT_USE = """## Trim
+
+Choose the trim code once for each part at 27 C and 3.3 V. Apply 90 nA, measure the ones density over at least 200
+cycles (or with the residue correction), and move the code by (density/0.9 - 1) times the packet in trim steps; the
+mid code, trim5 alone, is 1% above the nominal packet. Hold the code at every temperature and supply after that.
+
+## Clock, select and reset
+
+Hold rst high for at least 20 us after power-up and release it on a falling clock edge. Change sel only in the half
+period after clk rises, and raise rst in that half period too, releasing it in the half period after the next falling
+edge. The decimator flags the first two codes after a sel change, after rst falls and after rst_n is released.
+
+Keep the clock running whenever a lit channel is selected. With the clock stopped, the photocurrent rails the
+integrator and extra ones follow once the clock returns, in codes that the decimator cannot flag, so pulse rst as for
+a channel change after any gap in the clock.
+
+An input above full scale rails the integrator. Once the input is back at 50 nA, the model needs at most {recovery}
+cycles ({worst} corner) to bring out back within one packet of vcm. The decimator flags every code of 4096 and the two
+that follow it, 128 cycles, which covers that recovery.
+"""
+
+TEXT_AREA = """## Area
+
+The drawn integrator core is 24,503 um2 (bounding box). The decimator, routed by the stock OpenROAD flow, holds
+{area:.0f} um2 of standard cells, with a worst setup slack of {setup:.2f} ns and a worst hold slack of {hold:.2f} ns over
+the slow and fast corners with a 5% derate.
+
+![drawn integrator core](dhow_integrator.png)
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "dhow_column"), help="signoff run folder")
+    parser.add_argument("--name", default="the last signoff run", help="the run, as the datasheet names it")
+    parser.add_argument("--output", default=str(ROOT / "doc" / "datasheet.md"))
+    arguments = parser.parse_args()
+    try:
+        write(arguments.run, arguments.name, Path(arguments.output))
+    except (DatasheetError, KeyError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

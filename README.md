@@ -22,10 +22,8 @@ zero, so vref delivers one packet per cycle whatever the bit.
 
 ## Results
 
-The model, the decimator and its flow, and the datasheet are not built yet, and every row not yet met or built
-stands in `signoff/pending`, which `make test` prints.
-
-The figures come from the `signoff run` that `.ci/run` made on a clean clone of commit 7eb0783 on 2026-12-23, which
+Every row not yet met or built stands in `signoff/pending`, which `make test` prints. The transistor figures below
+come from the `signoff run` that `.ci/run` made on a clean clone of commit 7eb0783 on 2026-12-23, which
 ended SIGNOFF OPEN on signoff/dhow_column.toml and SIGNOFF PASS on signoff/dhow_integrator.toml. Every bench
 simulated the extracted integrator core with the other blocks as schematics (transistors with estimated wire loads).
 The worst corner is given where a row holds at every corner.
@@ -45,8 +43,15 @@ The worst corner is given where a row holds at every corner.
 | bias start-up from a 10 us ramp or a settled supply | at most 20 us | 7.0 us | slow |
 | integrator recovery after a channel change from a railed dark channel (own row) | at most 2 cycles | 0 cycles at every corner | every corner |
 | core loop gain and margin, drawn core alone (own rows) | at least 55 dB, 60 deg | 75.1 dB, 71.2 deg | fast |
-| SNDR after sinc2, model agreement | | not built yet | |
-| decimator bench, reset test and flow | | not built yet | |
+| SNDR after sinc2, -3 dBFS at 1.05 kHz, four start phases (model) | at least 48 dB | 54.0 dB (54.4 at typical, 55.6 at fast) | slow |
+| model against the transistors at 50 nA, residue-corrected | at most 1 %FS | 0.027 %FS (model 0.4968, transistors 0.4965) | typical |
+| decimator codes and flags that differ from the model's | none | none, 25 cases | |
+| decimator output bits unknown after reset | none | none | |
+| flow violations, slack at slow and fast with a 5% derate | none, at least 0 ns | none; setup 19.62 ns, hold 0.09 ns | hold at fast |
+
+The model, agreement, decimator and flow rows come from `signoff sim` runs of their benches on 2026-12-23, on the
+commit that added them, whose circuits are those of the CI run above (the agreement bench was run at typical only);
+the model is fitted at each corner to block runs with the extracted core.
 
 The trim code chosen at 27 C and 3.3 V was 31 at typical, 23 at slow and 40 at fast. With 200 counted cycles the
 plain count moves in steps of 0.5 %FS, so 0 means that the count landed exactly on 20 and 180. The residue-corrected
@@ -80,7 +85,8 @@ joined to weight 6's bottom plate, which LVS must catch.
 ## Setting up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayout with its Python module in
-`$PYTHON_EXE`, Python 3 with numpy and pytest, GNU make and `signoff`, the sign-off command that judges every row of
+`$PYTHON_EXE`, Python 3 with numpy, scipy and pytest (and matplotlib for the datasheet), Icarus Verilog, Yosys,
+OpenROAD with the stock flow under `$FLOW_HOME`, GNU make and `signoff`, the sign-off command that judges every row of
 the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
@@ -118,7 +124,16 @@ the routed design and a 5% derate (late 1.05, early 0.95). The flow and the timi
 | hold_slack_slow_ns, hold_slack_fast_ns | worst hold and removal slack |
 | area_um2 | area of the standard cells, fill cells aside |
 
-`make budget`, `make model` and `make datasheet` stop with an error until their parts are built.
+Fit the Python model to block runs at one corner and print what it fitted and the SNDR of its bit-true loop, or
+print the error budget as input-referred currents:
+
+    make model CORNER=slow
+    make budget CORNER=typical
+
+Write doc/datasheet.md and its plots from the last `signoff run` in build/signoff/dhow_column (matplotlib is needed
+for the plots):
+
+    make datasheet
 
 ## Ports
 
@@ -145,11 +160,95 @@ before the next rising edge (the benches hold it from a quarter period after the
 after the falling one, 488 ns). The reset shorts Cint and the OTA puts out at vcm, so the new channel starts from the
 normal range whatever the last one left. Without it, a dark channel whose
 net current flows into vin (junction leakage at 105 C, for example) rails out low, and the codes after the change are
-wrong but flagged valid. The decimator, which is not built yet, is to flag the first two codes after rst falls, so that a
-change costs those two codes and no more.
+wrong but flagged valid. The decimator flags the first two codes after rst falls, so that a change costs those two
+codes and no more.
 
 Keep the clock running whenever a lit channel is selected. With the clock stopped, the photocurrent rails out at avdd
 and extra ones follow once it returns; pulse rst as for a channel change after any gap in the clock.
+
+## Model
+
+The model in model/ is written as its equations. theory.py holds the first-order NTF, the quantization noise of a
+step squared over 12, the leakage factor p = 1 - (Cdac/Cint)/A, the slew and bandwidth settling error, kT/C, shot and
+thermal noise and jitter; loop.py is the bit-true loop and decimator.py the sinc2 filter with the decimator's flags.
+`python3 -m model` fits it at the corner that signoff gives, from five short block runs: the loop-gain bench for the
+OTA's gain and crossover, an open-loop DC sweep for its offset, swing and the gain along the swing, a packet bench
+with forced bits for the packet, slew and settling, a ramp on the comparator for its offset, and .noise runs for the
+kT/C estimate and the bench photodiode's conductance. It then runs a coherent -3 dBFS tone at 1.05 kHz through the
+bit-true loop and sinc2 with four start phases and prints the SNDR. Every noise figure is an estimate from .noise,
+because ngspice has no periodic noise analysis. The leakage follows the gain along the swing, and the loop clips at the
+fitted swing, so an OTA that loses its gain or its swing shows in the SNDR: the planted fault
+tests/faults/ota_ncascode_diode_short.patch, an NMOS cascode bias diode drawn 0.8 um long in place of 8 um, gave 13 dB.
+
+`python3 -m model.agreement` runs the same block fits and the whole channel at 50 nA with the mid trim code over
+16 + 100 cycles, and prints the difference of the residue-corrected densities of the two in %FS.
+
+## Decimator
+
+rtl/dhow_decimator.sv is a free-running sinc2 decimator of 64 on clk_l, H(z) = ((1 - z^-64)/(1 - z^-1))^2. Each
+code is the sum of the last 127 bits weighted 1, 2, .., 64, .., 2, 1, so it runs from 0 to 4096, and a new one comes
+every 64 bits (16 kS/s at 1.024 MHz). A bit at position j of a 64-bit frame weighs 64 - j in the code that ends the
+frame and j in the next one, so the decimator keeps these two sums instead of two integrators and two combs.
+
+| port | direction | function |
+|---|---|---|
+| clk_l | in | 1.024 MHz clock from the level shifter |
+| rst_n | in | logic reset, active low, asserted at once and released through two flip-flops on clk_l |
+| rst_l | in | the integrator reset rst through its level shifter, active high, sampled on the falling edge of clk_l |
+| bit_l | in | the bitstream, sampled on the rising edge of clk_l |
+| sel_l[1:0] | in | channel select, sampled on the same rising edge as bit_l |
+| code[12:0] | out | sinc2 code, held until the next one |
+| valid | out | the code is good |
+| chan[1:0] | out | sel_l at the code's last bit |
+| strobe | out | high for one clk_l cycle when a new code, valid and chan are presented |
+
+The frames start at the third rising edge with rst_n high, so the first code after rst_n holds one frame
+only. The decimator flags a code as invalid when it is one of the first two completed after a sel change, after the
+release of rst_n or after rst falls, or when it is 4096 or one of the two codes after a code of 4096. A code
+completed in the cycle of a sel change or an rst pulse is the first of its two, so after a change at bit 63 of a frame
+the third code is already valid. Codes completed while rst is held high are invalid as well. A code of 4096 stays 4096
+on code[12:0] with valid low.
+
+| register | bits | holds |
+|---|---|---|
+| reset_sync | 2 | release of rst_n |
+| integrator_reset | 1 | rst_l at the last falling edge |
+| sel_last | 2 | sel_l at the last rising edge |
+| phase | 6 | bit position in the frame |
+| code_sum | 13 | the code under way |
+| next_sum | 11 | the next code's share of this frame |
+| settled | 2 | codes completed since the last disturbance, up to 2 |
+| code, valid, chan, strobe | 17 | outputs |
+
+Yosys (`read_slang rtl/dhow_decimator.sv; synth -top dhow_decimator`) makes 211 generic cells of it, 54 of them
+flip-flops.
+
+### Its bench
+
+You need Icarus Verilog (iverilog and vvp) and Python 3 with numpy. Run the bench and the reset test with
+
+    python3 -m dhow.decim
+
+It writes each case's vectors, results and log into $SIGNOFF_DIR when that is set, else into build/decim/. The
+bitstreams come from the model's loop (model/loop.py), and the cases hold DC currents, a 1 kHz sine, sel changes at
+bits 0, 1, 31, 62 and 63 of a frame with and without rst, rst pulses alone, rst held across a frame's end, rst_n
+pulses, an input of 130 nA that rails the integrator, and a mix at random cycles. The Icarus bench drives clk_l with
+real half-period edges, changes sel_l, rst_l and rst_n a quarter period after clk_l rises, drops rst_l a quarter
+period after the falling edge and records every strobe. Python compares each code, valid and chan with the model's
+reference (model/decimator.py) and prints each difference. The reset test starts the decimator with unknown state,
+holds rst_n low for five cycles, releases it and counts the output bits that are x or z at any clk_l edge from the
+first edge after rst_n falls. The last two lines are the figures.
+
+| figure | meaning |
+|---|---|
+| failures | strobes where the RTL and the model differ, or where only one of them presents a code |
+| unknown_outputs | output bits (of 18) that are x or z at one clk_l edge or more in the reset test |
+
+The command exits with an error, and prints no figure, when iverilog or vvp is missing or fails, or when a vector or
+results file is missing, garbled or cut short. `python3 -m pytest tests/test_decimator.py` tests the model's known
+answers, every flag rule, the comparison and the file checks. It also runs Icarus on the two planted faults in
+tests/faults/, decim_one_code_short.patch (one code too few discarded after a sel change or rst) and
+decim_chan_unreset.patch (chan without a reset value).
 
 ## Run times
 
@@ -172,9 +271,11 @@ the cost of a cycle before and after the redesign, and the settings that were tr
 | spice/ | one subcircuit a block, and dhow_channel.spice, which joins them (dhow_modulator is the channel without its sel and rst shifters) |
 | benches/ | ngspice decks of the benches; stimulus.sp is the channel benches' shared stimulus |
 | layout/ | the Magic script that draws the integrator core, and the script that plots it |
+| model/ | the Python model: its equations, the bit-true loop, the sinc2 decimator and its flags, the fit to block runs, the SNDR and the agreement bench |
+| rtl/ | the decimator in SystemVerilog |
 | flow/ | the decimator's flow script, its ORFS configuration, the SDC and the timing script |
 | dhow/ | measurement code (plain and residue-corrected ones density, the channel benches' figures), the trim command, the runner of the whole-channel benches, `make bench` and `make crossings` |
-| tests/ | unit tests, and the planted faults in tests/faults/ |
+| tests/ | unit tests, the decimator's Icarus benches in tests/decim/, cases in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings |
 | doc/ | the design review table, the crossings page, the plot of the drawn core and a note on each design failure met so far |
