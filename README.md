@@ -178,7 +178,10 @@ kT/C estimate and the bench photodiode's conductance. It then runs a coherent -3
 bit-true loop and sinc2 with four start phases and prints the SNDR. Every noise figure is an estimate from .noise,
 because ngspice has no periodic noise analysis. The leakage follows the gain along the swing, and the loop clips at the
 fitted swing, so an OTA that loses its gain or its swing shows in the SNDR: the planted fault
-tests/faults/ota_ncascode_diode_short.patch, an NMOS cascode bias diode drawn 0.8 um long in place of 8 um, gave 13 dB.
+tests/faults/ota_ncascode_diode_short.patch, an NMOS cascode bias diode drawn 1.5 um long in place of 8 um, gave
+28.4 dB at typical, 41.7 dB at slow and 19.8 dB at fast (`signoff sim` of the model bench on a patched copy,
+2026-12-23). An OTA whose open-loop output cannot reach vcm at all (the same diode 1 um long, at fast) stops the fit
+with an error, so the model bench prints no SNDR for it.
 
 `python3 -m model.agreement` runs the same block fits and the whole channel at 50 nA with the mid trim code over
 16 + 100 cycles, and prints the difference of the residue-corrected densities of the two in %FS.
