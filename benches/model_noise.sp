@@ -5,11 +5,14 @@
 
 Vavdd avdd 0 {vdd}
 Vhigh high 0 {vdd}
-Vvcm vcm 0 1.3 ac 0
-Vvref vref 0 1.2
+Vvcm vcm_source 0 1.3 ac 0
+Rvcm vcm_source vcm 100
+Vvref vref_source 0 1.2
+Rvref vref_source vref 100
 
 * Sample a top plate on vcm in p1
-* The switch pair is the top plate's vcm switch; 36 units of the main packet's size stand for the 82 fF packet
+* The switch pair is the top plate's vcm switch. One 7 um square of about 75 fF stands for the 82 fF packet, and the fit
+* scales its charge noise to the fitted Cdac.
 XMsample_n top high vcm 0 sg13_hv_nmos w=0.5u l=0.45u
 XMsample_p top 0 vcm avdd sg13_hv_pmos w=0.5u l=0.45u
 XCtop top 0 cap_cmim w=7.0u l=7.0u

@@ -6,11 +6,14 @@
 * Supply and references
 Vavdd avdd 0 {vdd}
 Vhigh high 0 {vdd}
-Vvcm vcm 0 1.3
-Vvref vref 0 1.2
+Vvcm vcm_source 0 1.3
+Rvcm vcm_source vcm 100
+Vvref vref_source 0 1.2
+Rvref vref_source vref 100
 
-* Drive vin about vcm
-Vdiff vin vcm 0
+* Drive vin about vcm through 1k
+Vdiff vin_source vcm 0
+Rvin vin_source vin 1k
 
 * Integrator in p1 at mid trim code, out and int joined as in the channel
 Xbias avdd 0 ibias dhow_bias
