@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dhow import trim
 from dhow.density import MeasureError, column, falling_edges, load_waveforms, rising_edges, sample
 from dhow.ngspice import Run, SimulationError, simulate
 from model import theory
@@ -16,7 +17,6 @@ from model.loop import Loop
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-SPICE = ROOT / "spice"
 DECKS = ("ota", "model_swing", "model_packet", "model_comparator", "model_noise")
 STEP_CAP = re.compile(r"(?m)^(\s*tran\s+\S+\s+\S+\s+0\s+)5n\s*$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
@@ -37,31 +37,25 @@ def report(message):
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise FitError(f"{name} is not set; signoff sets it for a command bench")
-    return value
+    try:
+        return trim.environment(name)
+    except trim.TrimError as error:
+        raise FitError(str(error)) from None
 
 
 def existing(name):
-    path = Path(environment(name)).resolve()
-    if not path.is_file():
-        raise FitError(f"{name} names {path}, which is no file")
-    return path
-
-
-def subcircuits(text):
-    return set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text.lower()))
+    try:
+        return trim.existing(name)
+    except trim.TrimError as error:
+        raise FitError(str(error)) from None
 
 
 def cell_files(netlist):
     """The netlist, then every spice/dhow_*.spice leaf whose cells it doesn't define, the channel left out."""
-    given = subcircuits(netlist.read_text())
-    if not given:
-        raise FitError(f"{netlist} defines no subcircuit")
-    leaves = [path for path in sorted(SPICE.glob("dhow_*.spice"))
-              if path.name != "dhow_channel.spice" and not subcircuits(path.read_text()) & given]
-    return [netlist, *leaves]
+    try:
+        return [netlist, *trim.leaf_files(netlist.read_text())]
+    except trim.TrimError as error:
+        raise FitError(str(error)) from None
 
 
 def deck_text(bench_text, header, cells, step_cap_ns=5):
