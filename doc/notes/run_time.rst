@@ -161,3 +161,12 @@ iterations each, on about 210 PSP transistors at 0.8 to 1.1 ms an iteration. Rea
 eight jobs running side by side would need half the timepoints of a channel whose every block already switches only
 what it must, so the budget is out of reach for this channel and the kit's models, and it stands in the pending list
 (run_time) with the figures of the last CI run, which the README gives.
+
+The model and the decimator
+---------------------------
+
+The model, agreement, decimator and flow benches changed no block of the channel. In the CI run of 7d99106 on
+2026-12-23 the model bench (five block decks) took 92 s of CPU at typical, 102 s at slow and 92 s at fast, and the
+agreement bench 448, 625 and 445 s, of which 16 + 100 whole-channel cycles are about 3.0 s a cycle at typical and 4.5 s
+at slow. The channel bench took 687 s at typical and 1006 s at slow in the same run (3.2 and 4.7 s a cycle). CI took
+45 minutes of wall time and 270 minutes of CPU in all.

@@ -43,15 +43,16 @@ The worst corner is given where a row holds at every corner.
 | bias start-up from a 10 us ramp or a settled supply | at most 20 us | 7.0 us | slow |
 | integrator recovery after a channel change from a railed dark channel (own row) | at most 2 cycles | 0 cycles at every corner | every corner |
 | core loop gain and margin, drawn core alone (own rows) | at least 55 dB, 60 deg | 75.1 dB, 71.2 deg | fast |
-| SNDR after sinc2, -3 dBFS at 1.05 kHz, four start phases (model) | at least 48 dB | 54.0 dB (54.4 at typical, 55.6 at fast) | slow |
-| model against the transistors at 50 nA, residue-corrected | at most 1 %FS | 0.027 %FS (model 0.4968, transistors 0.4965) | typical |
+| SNDR after sinc2, -3 dBFS at 1.05 kHz, four start phases (model) | at least 48 dB | 54.0 dB (54.8 at typical, 55.6 at fast) | slow |
+| model against the transistors at 50 nA, residue-corrected | at most 1 %FS | 0.040 %FS (model 0.4584, transistors 0.4580) | slow |
 | decimator codes and flags that differ from the model's | none | none, 25 cases | |
 | decimator output bits unknown after reset | none | none | |
 | flow violations, slack at slow and fast with a 5% derate | none, at least 0 ns | none; setup 19.62 ns, hold 0.09 ns | hold at fast |
 
-The model, agreement, decimator and flow rows come from `signoff sim` runs of their benches on 2026-12-23, on the
-commit that added them, whose circuits are those of the CI run above (the agreement bench was run at typical only);
-the model is fitted at each corner to block runs with the extracted core.
+The model, agreement, decimator and flow rows come from the CI run of commit 7d99106 on 2026-12-23, which ended
+SIGNOFF PASS on both configurations with the circuits of the run above; the model is fitted at each corner to block
+runs with the extracted core, and the agreement compares it with a whole-channel run on the extracted core.
+doc/datasheet.md, written by `make datasheet` from that run, has every figure at each corner.
 
 The trim code chosen at 27 C and 3.3 V was 31 at typical, 23 at slow and 40 at fast. With 200 counted cycles the
 plain count moves in steps of 0.5 %FS, so 0 means that the count landed exactly on 20 and 180. The residue-corrected
@@ -255,16 +256,19 @@ decim_chan_unreset.patch (chan without a reset value).
 
 ## Run times
 
-In the CI run above `.ci/run` took 47 minutes of wall time on 8 cores and 274 minutes of CPU, against the
+In the CI run of 7d99106 `.ci/run` took 45 minutes of wall time on 8 cores and 270 minutes of CPU, against the
 specification's 30 minutes and the 200 minutes of CPU that let CI land on a machine with 2 cores. Both are missed and
-stand in the pending list (run_time). One whole-channel run of 16 + 200 cycles (the channel bench) took 799 s of one
-thread at typical (13.3 minutes, 3.7 s a cycle) and 1208 s at slow (20.1 minutes, 5.6 s a cycle), against the budget
-of 7 and 15 minutes, with the other jobs of CI running beside it. The first channel took 23 and 51 minutes.
+stand in the pending list (run_time). One whole-channel run of 16 + 200 cycles (the channel bench) took 687 s of one
+thread at typical (3.2 s a cycle) and 1006 s at slow (4.7 s a cycle), against the budget of 7 and 15 minutes, with
+the other jobs of CI running beside it. The model bench took 92 to 102 s of CPU a corner, and the agreement bench,
+its block runs and 16 + 100 whole-channel cycles, 448 s at typical and 625 s at slow. The first channel took 23 and
+51 minutes.
 
 Whole-channel runs still stall the ngspice timestep now and then, always at p1's falling edge, and the cause is not
 fully found (doc/notes/timestep_stall.rst). Every whole-channel bench then runs the deck again with the step capped at
-2 ns and prints the cap it needed. In the CI run above three runs at slow needed it (the dark bench and both trim
-checks), and with both tries those runs took 988, 1935 and 2141 s of CPU; the slow trim was CI's longest job. doc/notes/run_time.rst has
+2 ns and prints the cap it needed. In the CI run of 7eb0783 three runs at slow needed it (the dark bench and both
+trim checks), and with both tries those runs took 988, 1935 and 2141 s of CPU; the slow trim was CI's longest job.
+In the CI run of 7d99106 the dark bench and the trim at slow needed it again. doc/notes/run_time.rst has
 the cost of a cycle before and after the redesign, and the settings that were tried.
 
 ## Files
