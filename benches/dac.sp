@@ -68,6 +68,7 @@ let errors = 0
 let gap_min = period
 let strobe_gap_min = period
 let strobe_reset_min = period
+let lead_min = period
 
 * Mark each pair that would connect both sides at once
 let overlap_main = (v(p1) gt half) * (v(p2) gt half)
@@ -120,6 +121,10 @@ while k le last
     let cycle_errors = cycle_errors + 1
   end
   let gap_main_on = t_p2_on - t_p1_off
+  let lead_rise = t_p1_off - t_tcm_off
+  if t_tcmb_off gt t_tcm_off
+    let lead_rise = t_p1_off - t_tcmb_off
+  end
   let strobe_reset = t_p2_on - t_strobe_off
   let gap_top_on = period
   let top_switches = (t_tin_on gt from) * (t_tin_on lt to)
@@ -182,6 +187,13 @@ while k le last
       let top_on = t_tcmb_on
     end
     let gap_top_off = top_on - top_off
+    let lead_fall = t_p2_off - top_off
+    if lead_fall lt lead_min
+      let lead_min = lead_fall
+    end
+  end
+  if lead_rise lt lead_min
+    let lead_min = lead_rise
   end
 
   * Keep the smallest gaps
@@ -267,7 +279,8 @@ while k le last
   let cycle_gap_ns = cycle_gap*1e9
   let strobe_gap_ns = strobe_gap*1e9
   let strobe_reset_ns = strobe_reset*1e9
-  echo "cycle $&k: bit $&bit_high, gap $&cycle_gap_ns ns, strobe after p2 $&strobe_gap_ns ns, strobe before p2 $&strobe_reset_ns ns, errors $&cycle_errors"
+  let lead_rise_ns = lead_rise*1e9
+  echo "cycle $&k: bit $&bit_high, gap $&cycle_gap_ns ns, strobe after p2 $&strobe_gap_ns ns, strobe before p2 $&strobe_reset_ns ns, top plates open $&lead_rise_ns ns before p1, errors $&cycle_errors"
   let k = k + 1
 end
 
@@ -282,6 +295,7 @@ end
 
 * Report only when every measure succeeded
 * strobe_reset_ns is positive when the strobe falls before p2 reaches the switches
+* top_lead_ns is the least time by which the top plates open before the bottom plates, at either end of a phase
 if failed eq 0
   let nonoverlap_ns = gap_min*1e9
   let strobe_gap_ns = strobe_gap_min*1e9
@@ -290,6 +304,8 @@ if failed eq 0
   echo "nonoverlap_ns = $&nonoverlap_ns"
   echo "strobe_gap_ns = $&strobe_gap_ns"
   echo "strobe_reset_ns = $&strobe_reset_ns"
+  let top_lead_ns = lead_min*1e9
+  echo "top_lead_ns = $&top_lead_ns"
   echo "iavdd_ua = $&iavdd_ua"
   echo "errors = $&errors"
 else

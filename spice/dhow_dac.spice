@@ -30,7 +30,7 @@ XMp1_slow_nl p1_slow avdd p1_slow_nmid vss sg13_hv_nmos w=0.5u l=12u
 XMp1_slow_ns p1_slow_nmid p1_start vss vss sg13_hv_nmos w=0.5u l=0.45u
 XCp1_slow p1_slow vss cap_cmim w=4.25u l=4.25u
 
-* Drive p1: the bottom plates to vss, the top-plate logic and the strobe delay
+* Drive p1: the bottom plates to vss and the strobe delay
 XMp1_p p1 p1_slow avdd avdd sg13_hv_pmos w=4u l=0.45u
 XMp1_n p1 p1_slow vss vss sg13_hv_nmos w=2u l=0.45u
 
@@ -41,7 +41,7 @@ XMp2_slow_nl p2_slow avdd p2_slow_nmid vss sg13_hv_nmos w=0.5u l=12u
 XMp2_slow_ns p2_slow_nmid p2_start vss vss sg13_hv_nmos w=0.5u l=0.45u
 XCp2_slow p2_slow vss cap_cmim w=4.25u l=4.25u
 
-* Drive p2: the bottom plates to vref and the top-plate logic
+* Drive p2: the bottom plates to vref
 XMp2_p p2 p2_slow avdd avdd sg13_hv_pmos w=4u l=0.45u
 XMp2_n p2 p2_slow vss vss sg13_hv_nmos w=2u l=0.45u
 
@@ -53,20 +53,22 @@ XMstrobe_b_n strobe_b p1 vss vss sg13_hv_nmos w=0.5u l=8u
 XMstrobe_p strobe strobe_b avdd avdd sg13_hv_pmos w=2u l=0.45u
 XMstrobe_n strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.45u
 
-* Steer p2 into vin on a one: tinb = NAND(p2, bit), tin its inverse
-XMtinb_pa tinb p2 avdd avdd sg13_hv_pmos w=1u l=0.45u
+* Steer the top plates into vin on a one: tinb = NAND(p2_start, bit), tin its inverse
+* The top-plate logic takes the phases before their delay stages, so at the end of each phase the top plates
+* open about 10 ns before the bottom plates and no bottom-plate edge reaches vin or a floating top plate
+XMtinb_pa tinb p2_start avdd avdd sg13_hv_pmos w=1u l=0.45u
 XMtinb_pb tinb bit avdd avdd sg13_hv_pmos w=1u l=0.45u
-XMtinb_na tinb p2 tin_mid vss sg13_hv_nmos w=1u l=0.45u
+XMtinb_na tinb p2_start tin_mid vss sg13_hv_nmos w=1u l=0.45u
 XMtinb_nb tin_mid bit vss vss sg13_hv_nmos w=1u l=0.45u
 XMtin_p tin tinb avdd avdd sg13_hv_pmos w=1u l=0.45u
 XMtin_n tin tinb vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* Hold the top plates on vcm in p1 and in p2 on a zero: tcmb = NOT(p1 OR (p2 AND bit_b))
-XMtcmb_pa tcm_pmid p1 avdd avdd sg13_hv_pmos w=2u l=0.45u
-XMtcmb_pb tcmb p2 tcm_pmid avdd sg13_hv_pmos w=2u l=0.45u
+* Hold the top plates on vcm in p1 and in p2 on a zero: tcmb = NOT(p1_start OR (p2_start AND bit_b))
+XMtcmb_pa tcm_pmid p1_start avdd avdd sg13_hv_pmos w=2u l=0.45u
+XMtcmb_pb tcmb p2_start tcm_pmid avdd sg13_hv_pmos w=2u l=0.45u
 XMtcmb_pc tcmb bit_b tcm_pmid avdd sg13_hv_pmos w=2u l=0.45u
-XMtcmb_na tcmb p1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMtcmb_nb tcmb p2 tcm_nmid vss sg13_hv_nmos w=1u l=0.45u
+XMtcmb_na tcmb p1_start vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMtcmb_nb tcmb p2_start tcm_nmid vss sg13_hv_nmos w=1u l=0.45u
 XMtcmb_nc tcm_nmid bit_b vss vss sg13_hv_nmos w=1u l=0.45u
 XMtcm_p tcm tcmb avdd avdd sg13_hv_pmos w=1u l=0.45u
 XMtcm_n tcm tcmb vss vss sg13_hv_nmos w=0.5u l=0.45u
