@@ -18,6 +18,7 @@ CONFIG = "crossings/dhow_crossings.toml"
 RUNS = Path("build/crossings")
 PAGE = Path("doc/crossings.rst")
 CROSSINGS = ("fast_hot_low", "slow_cold_high", "ss_bcs", "ff_wcs")
+SUPPLY_ENDS = ("typical_3v0", "typical_3v6", "slow_3v0", "slow_3v6", "fast_3v0", "fast_3v6")
 HEARTBEAT_SECONDS = 60
 FIGURE = re.compile(r"(\w+)=(\S*?)(?: and (\d+) more)?")
 
@@ -55,8 +56,12 @@ LIMITS = {
                       Limit("duty_error_pct", "%", most=5, strict=True)),
     "dac": (Limit("nonoverlap_ns", "ns", least=5), Limit("errors", most=0)),
     "dark": (Limit("error_pct", "%FS", most=1),),
+    "trim": (Limit("error_10na_pct", "%FS", most=2), Limit("error_90na_pct", "%FS", most=2)),
 }
 BENCHES = tuple(LIMITS)
+
+# The trim runs at the supply ends alone, every other bench at the crossings alone
+WHERE = {bench: SUPPLY_ENDS if bench == "trim" else CROSSINGS for bench in BENCHES}
 
 
 @dataclass
@@ -175,8 +180,13 @@ def cell(text):
 def described():
     """One line for each crossing of the configuration."""
     config = tomllib.loads((ROOT / CONFIG).read_text())
-    return [f"- {corner['name']}: {corner['process']} transistors, res {corner['res']}, cap {corner['cap']} and hbt {corner['hbt']},"
-            f" {corner['temp']:g} C, avdd {corner['vdd']:.1f} V, vddl {corner['params']['vddl']:g} V" for corner in config["corner"]]
+    lines = []
+    for corner in config["corner"]:
+        passives = (f"res {corner['res']}, cap {corner['cap']} and hbt {corner['hbt']}" if "res" in corner
+                    else "typical passives")
+        lines.append(f"- {corner['name']}: {corner['process']} transistors, {passives}, {corner['temp']:g} C, "
+                     f"avdd {corner['vdd']:.1f} V, vddl {corner['params']['vddl']:g} V")
+    return lines
 
 
 def page(runs, day):
@@ -198,6 +208,10 @@ def page(runs, day):
         "The crossings are these:",
         "",
         *described(),
+        "",
+        "The gain trim is chosen at 27 C and 3.3 V for each process corner and then held, so the trim command also",
+        "runs at both ends of the supply at 27 C (typical_3v0 to fast_3v6 above), where it chooses the code at 3.3 V",
+        "as in CI and checks the error at 10 and 90 nA at 3.0 or 3.6 V over 200 counted cycles.",
         "",
         "The multiplexer has no bench of its own and is judged through the dark bench, a whole-channel run at 2 nA with",
         "the three other channels off and lit at 100 nA. The limits are the specification's rows (OTA gain and phase",
@@ -241,17 +255,21 @@ def page(runs, day):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--benches", default=",".join(BENCHES), help="comma-separated benches (default: all)")
-    parser.add_argument("--crossings", default=",".join(CROSSINGS), help="comma-separated crossings (default: all)")
+    parser.add_argument("--crossings", default=",".join(CROSSINGS + SUPPLY_ENDS),
+                        help="comma-separated crossings and supply ends (default: all); each bench runs only at its own")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="runs side by side (default: 2)")
     arguments = parser.parse_args(argv)
     benches = arguments.benches.split(",")
     crossings = arguments.crossings.split(",")
-    unknown = [name for name in benches if name not in LIMITS] + [name for name in crossings if name not in CROSSINGS]
+    unknown = [name for name in benches if name not in LIMITS] + [name for name in crossings if name not in CROSSINGS + SUPPLY_ENDS]
     if unknown:
         parser.error(f"unknown bench or crossing: {', '.join(unknown)}")
 
     # Order the runs with the whole-channel ones last
-    jobs = sorted(((bench, crossing) for bench in benches for crossing in crossings), key=lambda job: job[0] == "dark")
+    jobs = sorted(((bench, crossing) for bench in benches for crossing in crossings if crossing in WHERE[bench]),
+                  key=lambda job: job[0] in ("dark", "trim"))
+    if not jobs:
+        parser.error("no bench runs at any of those crossings")
     (ROOT / RUNS).mkdir(parents=True, exist_ok=True)
     day = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
     started = time.monotonic()
@@ -276,7 +294,7 @@ def main(argv=None):
         runs = [future.result() for future in futures]
 
     # Write the page in bench order
-    runs.sort(key=lambda run: (BENCHES.index(run.bench), CROSSINGS.index(run.crossing)))
+    runs.sort(key=lambda run: (BENCHES.index(run.bench), (CROSSINGS + SUPPLY_ENDS).index(run.crossing)))
     (ROOT / PAGE).write_text(page(runs, day))
     verdicts = [judge(run) for run in runs]
     bad = [f"{run.bench} at {run.crossing}: {verdict.status}" for run, verdict in zip(runs, verdicts) if verdict.status != "met"]

@@ -129,3 +129,22 @@ def test_page_lists_every_run():
     assert "     - failed: signoff sim exited with code 1" in text
     assert "     - no figure" in text
     assert text.count("   * - ") == 4
+
+
+def test_trim_runs_at_the_supply_ends_alone():
+    assert crossings.WHERE["trim"] == crossings.SUPPLY_ENDS
+    assert all(crossings.WHERE[bench] == crossings.CROSSINGS for bench in crossings.BENCHES if bench != "trim")
+
+
+def test_trim_error_over_two_misses():
+    text = "trim slow_3v6: code=23, error_10na_pct=0.5, error_90na_pct=2.5\n"
+    verdict = crossings.judge(run_of("trim", "slow_3v6", text))
+    assert verdict.status == "missed"
+    assert verdict.notes == ["error_90na_pct 2.5 is not at most 2 %FS"]
+
+
+def test_every_corner_is_described():
+    lines = crossings.described()
+    names = [line.split(":")[0].removeprefix("- ") for line in lines]
+    assert names == list(crossings.CROSSINGS + crossings.SUPPLY_ENDS)
+    assert "typical passives, 27 C, avdd 3.0 V" in lines[names.index("typical_3v0")]
