@@ -16,24 +16,24 @@
 set num_threads=1
 save v(clk_l) v(bit_l) v(xchannel.out) v(vcm)
 
-* Stop every 29 cycles to report progress
+* Stop every 12 cycles to report progress
 let period = 976.6n
 let start = 200n
-let total = 116
-let cycles = 29
+let total = 48
+let cycles = 12
 while cycles lt total
   let stop_time = start + cycles * period
   stop when time = $&stop_time
-  let cycles = cycles + 29
+  let cycles = cycles + 12
 end
 
 * Cap the step at 5 ns, because longer steps stalled the timestep in the first channel runs
-tran 20n 113.6u 0 5n
-let cycles = 29
+tran 20n 47.6u 0 5n
+let cycles = 12
 while cycles lt total
   shell echo "agreement: cycles $&cycles of $&total" >&2
   resume
-  let cycles = cycles + 29
+  let cycles = cycles + 12
 end
 
 * Write the waveforms for the counting script

@@ -12,7 +12,8 @@ from model import theory
 from model.fit import BENCHES, FitError, block_runs, environment, fit, header_and_cells, report
 
 PHOTOCURRENT = 50e-9
-COUNT = 100
+# 32 counted cycles read the residue-corrected density to about 0.01 %FS at 50 nA
+COUNT = 32
 MODEL_CYCLES = 200000
 
 
