@@ -1,0 +1,53 @@
+Bottom-plate switch order
+=========================
+
+The DAC's bottom-plate switches take p1 and p2, the phases after their delay stages. The top-plate switches used to
+take the same phases through two gates of steering logic, so at the end of each phase the bottom plate opened first
+and its channel charge went through the packet into vin, or onto a top plate that was about to float. That charge
+grows with avdd, so the packet moved with the supply, which a trim chosen at 3.3 V cannot follow.
+
+The top-plate logic now takes p1_start and p2_start, the phases before their delay stages. The falling edges of the
+delay stages are the slow ones, so at the end of each phase the top plates open about 34 ns before the bottom plates
+(dac bench, top_lead_ns), and at the start of each phase the top plates close before the bottom plates move. The
+non-overlap of p1 and p2 and the comparator strobe, which still follow p1, are unchanged.
+
+The packet_supply bench holds vin at 1.3 V with a probe, shorts Cint, forces a one in every cycle and integrates the
+probe's current over a whole cycle at 3.0 and 3.6 V. The comparator's latch is left out, so its kick-back is not in
+this figure, and the probe holds vin harder than the OTA does, so it takes a larger share of the top-plate switches'
+own charge than the channel's virtual ground would. The figures below are from ``signoff sim`` of that bench at
+typical, 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - core
+     - charge at 3.0 V (fC)
+     - charge at 3.6 V (fC)
+     - shift
+   * - bottom plates open first (commit ad00a6b)
+     - schematic
+     - 87.629
+     - 87.532
+     - 0.110%
+   * - bottom plates open first (commit ad00a6b)
+     - extracted
+     - 98.552
+     - 98.530
+     - 0.022%
+   * - top plates open first
+     - schematic
+     - 88.088
+     - 88.084
+     - 0.005%
+   * - top plates open first
+     - extracted
+     - 99.000
+     - 98.988
+     - 0.012%
+
+The row packet_supply_shift of signoff/dhow_column.toml holds the shift on the extracted core at typical to 0.2% of
+a packet. The old order already met that in this bench, where a scratch run of the design review (schematic core,
+vin held by a probe) had read 87.365 and 86.826 fC, a shift of 0.62%. That deck is not in the project, and the cause
+of the difference between the two benches was not looked for. The trim checks at 3.0 and 3.6 V (``make crossings``,
+doc/crossings.rst) show the supply's effect in the whole channel.
