@@ -8,8 +8,11 @@ grows with avdd, so the packet moved with the supply, which a trim chosen at 3.3
 
 The top-plate logic now takes p1_start and p2_start, the phases before their delay stages. The falling edges of the
 delay stages are the slow ones, so at the end of each phase the top plates open about 34 ns before the bottom plates
-(dac bench, top_lead_ns), and at the start of each phase the top plates close before the bottom plates move. The
-non-overlap of p1 and p2 and the comparator strobe, which still follow p1, are unchanged.
+(dac bench, top_lead_ns: 27.5 ns at ss, -40 C and 3.6 V, the least of the runs of the change's review). At the
+start of each phase the top plates close while the bottom plate is still held by the last phase's switch (for
+about 2 ns at fast), and only then does the new phase drive it. The non-overlap of p1 and p2 and the comparator
+strobe, which still follow p1, are unchanged, so the comparator's reset now comes about 5 ns after the top plates
+have closed for p2 and its kick-back settles long before they open.
 
 The packet_supply bench holds vin at 1.3 V with a probe, shorts Cint, forces a one in every cycle and integrates the
 probe's current over a whole cycle at 3.0 and 3.6 V. The comparator's latch is left out, so its kick-back is not in
