@@ -201,3 +201,34 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
      - The drawn core replaces the schematic in every bench (layout key of dhow_integrator), and its extraction
        carries the wiring.
      - Every bench of signoff/dhow_column.toml runs on the extracted core.
+   * - R26
+     - The bottom-plate switches took p1 and p2 directly and the top-plate gates came two gates later, so at the end of
+       p2 the switches' charge went through the packet into Cint (1.06 fC a one at 3.0 V and 1.61 fC at 3.6 V in a
+       scratch run of the review, schematic core), and the gain moved with avdd, which a trim at 3.3 V cannot follow.
+     - moderate
+     - The top-plate logic takes p1_start and p2_start, before the delay stages, so the top plates open about 30 ns
+       before the bottom plates at the end of each phase (27.5 ns least, ss at -40 C and 3.6 V). The packet_supply
+       bench reads 99.000 fC a cycle at 3.0 V and 98.988 fC at 3.6 V, a shift of 0.012% (typical, extracted core,
+       ``signoff sim`` of 2026-12-23; 0.022% with the old order in the same bench). doc/notes/bottom_plate_order.rst.
+     - Rows packet_supply_shift (at most 0.2%, typical) and dac_top_lead (at least 1 ns, every corner); the trim
+       checks at 3.0 and 3.6 V in ``make crossings`` (doc/crossings.rst).
+   * - P1
+     - Review of the changed phase generator: the comment beside the top-plate logic gave the lead as about 10 ns,
+       where the dac bench reads 27.5 to 44 ns at the corners and crossings.
+     - minor
+     - The comment gives about 30 ns.
+     - The dac bench (top_lead_ns).
+   * - P2
+     - Review of the changed phase generator: at the start of p2 the top plates close onto vin about 2 ns before the
+       vss bottom-plate switch has opened (fast, cycle 3), where the note said that they close before the bottom
+       plates move. The bottom plate is held at vss meanwhile, so no charge moves.
+     - minor
+     - The note's wording is corrected. No circuit change.
+     - The packet_supply bench.
+   * - P3
+     - Review of the changed phase generator: the strobe comment said that the comparator's kick-back comes after the
+       top plates have left vcm, but the top plates are back on vcm (or on vin) about 7 ns before the strobe falls.
+       Nothing samples until p2_start falls about 440 ns later.
+     - minor
+     - The comment states the timing as it now stands.
+     - The dac bench (strobe_reset_ns, top_lead_ns).
