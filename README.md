@@ -10,7 +10,9 @@ logic rail.
 Two techniques set the channel apart. Every photodiode that is off is held at vcm through its own hold switch, so a
 newly selected one is already at the virtual-ground voltage and the off select switches see only the OTA offset.
 The DAC's bottom plates alone see vref, and its top plates fire every cycle, into vin on a one and back into vcm on a
-zero, so vref delivers one packet per cycle whatever the bit.
+zero, so vref delivers one packet per cycle whatever the bit. At the end of each phase the top plates open about 30 ns
+before the bottom plates, so no bottom-plate switch's charge reaches vin and the packet holds within 0.012% from 3.0
+to 3.6 V (packet_supply bench, typical, extracted core, 2026-12-23).
 
 ```
  pd0..pd3 --> MUX --> vin --+-- OTA -- out --> COMPARATOR --> bit --> LEVEL SHIFTERS (x5) --> bit_l, clk_l,
@@ -185,7 +187,9 @@ tests/faults/ota_ncascode_diode_short.patch, an NMOS cascode bias diode drawn 1.
 with an error, so the model bench prints no SNDR for it.
 
 `python3 -m model.agreement` runs the same block fits and the whole channel at 50 nA with the mid trim code over
-16 + 100 cycles, and prints the difference of the residue-corrected densities of the two in %FS.
+16 + 32 cycles, and prints the difference of the residue-corrected densities of the two in %FS. Over windows of 32
+cycles of a 200-cycle channel run the residue-corrected density spreads by 0.01 %FS (one standard deviation, typical
+and slow, 2026-12-23), against the row's 1 %FS.
 
 ## Decimator
 
