@@ -27,7 +27,9 @@ class SimulationError(RuntimeError):
 
 
 def report(message):
-    print(f"{Path(sys.argv[0]).stem if sys.argv and sys.argv[0] else 'ngspice'}: {message}", file=sys.stderr, flush=True)
+    program = Path(sys.argv[0]) if sys.argv and sys.argv[0] else Path("ngspice")
+    name = program.parent.name if program.stem == "__main__" else program.stem
+    print(f"{name}: {message}", file=sys.stderr, flush=True)
 
 
 @dataclasses.dataclass
@@ -68,18 +70,23 @@ def relay_progress(folder, runs, relayed):
         relayed[run.name] = len(lines)
 
 
-def simulate(folder, runs):
-    """Run the decks side by side, one ngspice thread each; add up each run's CPU seconds.
+def simulate(folder, runs, jobs=None):
+    """Run the decks side by side, at most jobs at once, one ngspice thread each; add up each run's CPU seconds.
 
     A run that stalls the timestep is started again at the next step cap of STEP_CAPS_NS.
     """
+    waiting = list(runs)
+    jobs = len(waiting) if jobs is None else jobs
+    if jobs < 1:
+        raise ValueError(f"{jobs} jobs can run no deck")
     started = {}
     try:
-        for run in runs:
-            process = start(folder, run, STEP_CAPS_NS[0])
-            started[process.pid] = (process, run)
         relayed = {}
-        while started:
+        while started or waiting:
+            while waiting and len(started) < jobs:
+                run = waiting.pop(0)
+                process = start(folder, run, STEP_CAPS_NS[0])
+                started[process.pid] = (process, run)
             pid, status, usage = os.wait4(-1, os.WNOHANG)
             if pid == 0:
                 relay_progress(folder, [run for _, run in started.values()], relayed)

@@ -26,6 +26,7 @@ PACKET_SETTLE_CYCLES = 3
 VREF = 1.2
 SETTLE_FROM, SETTLE_TO = 0.1, 0.01
 JITTER = 50e-12
+BLOCK_JOBS = 2
 
 
 class FitError(RuntimeError):
@@ -306,11 +307,12 @@ def block_runs(header, cells):
 def fit(folder, runs=None):
     """Fit every parameter at the corner that signoff gives, from the block runs in folder.
 
-    Without runs, the block decks are run here first, side by side.
+    Without runs, the block decks are run here first, BLOCK_JOBS at a time.
     """
     if runs is None:
         runs = block_runs(*header_and_cells())
-        simulate(folder, runs)
+        report(f"running {len(runs)} block decks, {BLOCK_JOBS} at a time")
+        simulate(folder, runs, jobs=BLOCK_JOBS)
     report("block runs took " + ", ".join(f"{run.name} {run.cpu:.0f} s" for run in runs if run.name in DECKS) + " of CPU")
     logs = {name: printed((folder / f"{name}.log").read_text(errors="replace")) for name in DECKS}
     ota, noise = logs["ota"], logs["model_noise"]

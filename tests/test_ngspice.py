@@ -72,3 +72,30 @@ def test_a_stop_for_progress_is_no_failure():
     log = "8 : condition met: stop  when time = 2.36384e-05\ntran simulation interrupted\nphotocurrent_na = 50\n"
     assert ngspice.FAILURE.search(log) is None
     assert ngspice.FAILURE.search(log + "tran simulation(s) aborted\n")
+
+
+def test_jobs_cap_the_runs_at_once(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    program = bin_folder / "ngspice"
+    program.write_text(f'#!/bin/sh\necho "start $2" >> {tmp_path}/order\nsleep 0.3\necho "end $2" >> {tmp_path}/order\n')
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:/bin:/usr/bin")
+    monkeypatch.setattr(ngspice, "POLL_SECONDS", 0.05)
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    runs = [ngspice.Run(name, stub_deck, 0) for name in ("ota", "model_swing", "model_packet")]
+    ngspice.simulate(folder, runs, jobs=2)
+    order = (tmp_path / "order").read_text().split("\n")[:-1]
+    print("\n".join(order))
+    running, most = 0, 0
+    for line in order:
+        running += 1 if line.startswith("start") else -1
+        most = max(most, running)
+    assert most == 2
+    assert sorted(line.split()[1] for line in order if line.startswith("end")) == ["model_packet.sp", "model_swing.sp", "ota.sp"]
+
+
+def test_no_jobs_fail():
+    with pytest.raises(ValueError):
+        ngspice.simulate(Path("."), [ngspice.Run("ota", stub_deck, 0)], jobs=0)
