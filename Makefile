@@ -6,11 +6,12 @@ TEMP ?= 27
 CONFIG := signoff/dhow_column.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+GDS := build/layout/dhow_integrator.gds
 
 .PHONY: bench test unit signoff pending gds crossings budget model layout decim datasheet
 
 # Run the whole channel at one corner
-bench:
+bench: | $(GDS)
 	@$(PYTHON) -m dhow.bench --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
 
 # Run the tests, then sign-off on every configuration
@@ -49,6 +50,10 @@ gds:
 	@! grep -q "^Error" build/layout/magic.log && test -s build/layout/dhow_integrator.gds || \
 	  { cat build/layout/magic.log; echo "error: no GDS written" >&2; exit 1; }
 
+# Draw the core only when build/layout holds none
+$(GDS):
+	@$(MAKE) --no-print-directory gds
+
 layout: gds
 	@echo "plotting doc/dhow_integrator.png"
 	@$(PYTHON_EXE) layout/plot.py build/layout/dhow_integrator.gds doc/dhow_integrator.png
@@ -60,12 +65,13 @@ decim:
 # Fit the model at one corner and print its SNDR, or its error budget
 MODEL_RUN := build/signoff/dhow_column.sim.model/spec/model/$(CORNER)/command.log
 
-model:
-	@signoff sim $(CONFIG) model --corner $(CORNER)
-	@grep -v "^budget:" $(MODEL_RUN) | grep -v "started\|ended with"
+FOLLOW := $(PYTHON) -m dhow.follow $(CONFIG) model --corner $(CORNER) --log $(MODEL_RUN)
 
-budget:
-	@signoff sim $(CONFIG) model --corner $(CORNER) > /dev/null
+model: | $(GDS)
+	@$(FOLLOW) --hide "^budget:"
+
+budget: | $(GDS)
+	@$(FOLLOW) --lines "^model: " --quiet >&2
 	@grep "^budget:" $(MODEL_RUN) || { echo "error: the model run printed no budget; see $(MODEL_RUN)" >&2; exit 1; }
 
 # Write the datasheet from the last signoff run
