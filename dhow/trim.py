@@ -21,15 +21,16 @@ MODULATOR = ROOT / "benches" / "modulator.sp"
 PERIOD = 976.6e-9
 START = 200e-9
 SETTLE = 16
-SEARCH_COUNT = 32
 CHECK_COUNT = 200
+SEARCH_SETTLE = 10
+SEARCH_COUNT = 16
 
 MAIN_PACKET = 55.96e-15
 TRIM_STEP = 0.822e-15
 MID_CODE = 32
 TOP_CODE = 63
 TRIM_BITS = 6
-SEARCH_RUNS = 4
+SEARCH_RUNS = 2
 OVERLOAD_STEP = 16
 
 TRIM_CURRENT = 90e-9
@@ -107,37 +108,35 @@ def wanted_code(code, density, target):
 
 
 def search(measure, target, runs=SEARCH_RUNS):
-    """(code, {code: density}) from measure(code), called at most runs times.
+    """(code, last code run, {code: density}) from measure(code).
 
-    The first run is at the mid code; a second checks the code it points to,
-    unless that is the mid code. If that is more than half a code off, one code
-    further that way is tried too, and the one nearer target is kept.
+    The packet step is known from the design, so the density at one code gives
+    the code wanted. The first run is at the mid code, and the code it points to
+    is run next, while fewer than runs runs have been made. The code chosen is
+    the one that the last run points to, so it need not have been run itself.
 
     measure(code) gives None when the loop is overloaded (only ones, so the
-    packet is too small to measure); the search then starts OVERLOAD_STEP codes
-    higher.
+    packet is too small to measure); the search then goes on OVERLOAD_STEP codes
+    higher, and only these runs may go past runs.
     """
     densities = {}
-
-    def density(code):
-        if code not in densities:
-            if len(densities) == runs:
-                raise TrimError(f"the search would need more than {runs} runs")
-            densities[code] = measure(code)
-        return densities[code]
-
-    start = MID_CODE
-    while density(start) is None:
-        if start == TOP_CODE:
+    code = MID_CODE
+    densities[code] = measure(code)
+    while densities[code] is None:
+        if code == TOP_CODE:
             raise TrimError(f"the channel gives only ones at every code up to {TOP_CODE}")
-        start = min(TOP_CODE, start + OVERLOAD_STEP)
-    code = wanted_code(start, density(start), target)
-    off = codes_off(code, density(code), target)
-    if abs(off) > 0.5:
-        neighbour = min(TOP_CODE, max(0, code + (1 if off > 0 else -1)))
-        if abs(density(neighbour) - target) < abs(densities[code] - target):
-            code = neighbour
-    return code, densities
+        code = min(TOP_CODE, code + OVERLOAD_STEP)
+        densities[code] = measure(code)
+    wanted = wanted_code(code, densities[code], target)
+
+    # Run the code pointed to, and take its own pointer
+    if wanted != code and wanted not in densities and len(densities) < runs:
+        code = wanted
+        densities[code] = measure(code)
+        if densities[code] is None:
+            raise TrimError(f"code {code} gives only ones, though the run before it pointed there")
+        wanted = wanted_code(code, densities[code], target)
+    return wanted, code, densities
 
 
 def rewrite_header(text, temp, vdd):
@@ -177,12 +176,12 @@ def leaf_files(netlist_text):
     return files
 
 
-def stop_time(count):
-    """150 ns past the start of cycle SETTLE + count, after the strobe closing the last counted cycle."""
-    return START + (SETTLE + count) * PERIOD + 150e-9
+def stop_time(count, settle=SETTLE):
+    """150 ns past the start of cycle settle + count, after the strobe closing the last counted cycle."""
+    return START + (settle + count) * PERIOD + 150e-9
 
 
-def deck(header, cells, photocurrent, code, count, data, step_cap_ns):
+def deck(header, cells, photocurrent, code, count, data, step_cap_ns, settle=SETTLE):
     return DECK.substitute(
         header=header,
         current_na=f"{photocurrent * 1e9:g}",
@@ -191,20 +190,20 @@ def deck(header, cells, photocurrent, code, count, data, step_cap_ns):
         stimulus=STIMULUS,
         modulator=MODULATOR,
         cells="\n".join(f".include {path}" for path in cells),
-        stop=f"{stop_time(count) * 1e6:.4f}u",
+        stop=f"{stop_time(count, settle) * 1e6:.4f}u",
         data=data,
         step_cap_ns=f"{step_cap_ns:g}",
     )
 
 
-def densities(folder, run, rail):
-    """(count density, residue-corrected density) of a run's counted cycles."""
+def densities(folder, run, rail, settle=SETTLE):
+    """(count density, residue-corrected density) of a run's counted cycles; None for the latter on only ones."""
     path = folder / f"{run.name}.data"
     waves = load_waveforms(path)
-    stop = stop_time(run.count)
+    stop = stop_time(run.count, settle)
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{path} ends at {waves['time'][-1]:.6g} s, before the stop time {stop:.6g} s")
-    cycles = counted_cycles(waves, rail, settle=SETTLE, count=run.count)
+    cycles = counted_cycles(waves, rail, settle=settle, count=run.count)
     count = count_density(cycles.bits)
     if count == 1:
         return count, None
@@ -229,8 +228,11 @@ def existing(name):
 def trim():
     """Figures of the trim at one process corner, from the runs signoff's header allows.
 
-    The code is searched for at the corner's models, 27 C and 3.3 V, 90 nA, from the residue-corrected density of
-    16 + 32 cycles, then checked at the corner itself at 10 and 90 nA over 16 + 200 cycles by the plain count.
+    The code is searched for at the corner's models, 27 C and 3.3 V, 90 nA, in at most SEARCH_RUNS runs (more only
+    when the mid code and the code above it overload). A search run counts SEARCH_COUNT cycles by the residue-corrected
+    density after SEARCH_SETTLE cycles, so that its first residue is taken one period after rst falls; 16 cycles hold
+    that density to about 0.05 of a code at every corner. The code is then checked at the corner itself at 10 and
+    90 nA over SETTLE + CHECK_COUNT cycles by the plain count.
     """
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     if not folder.is_dir():
@@ -255,10 +257,11 @@ def trim():
 
     def measure(code):
         run = Run(f"search_code{code}",
-                  functools.partial(deck, search_header, cells, TRIM_CURRENT, code, SEARCH_COUNT, f"search_code{code}.data"),
+                  functools.partial(deck, search_header, cells, TRIM_CURRENT, code, SEARCH_COUNT,
+                                    f"search_code{code}.data", settle=SEARCH_SETTLE),
                   SEARCH_COUNT)
         simulate(folder, [run])
-        count, corrected = densities(folder, run, rail)
+        count, corrected = densities(folder, run, rail, settle=SEARCH_SETTLE)
         search_runs.append(run)
         if corrected is None:
             report(f"code {code}: only ones, so the packet is too small to measure")
@@ -267,8 +270,8 @@ def trim():
                f"{codes_off(code, corrected, target):+.2f} codes off")
         return corrected
 
-    code, found = search(measure, target)
-    report(f"chose code {code} after {len(found)} search runs")
+    code, last, found = search(measure, target)
+    report(f"chose code {code} after {len(found)} search runs, the last at code {last}")
 
     # Check at the corner
     checks = [Run(f"check_{amperes * 1e9:g}na",
@@ -276,8 +279,8 @@ def trim():
                   CHECK_COUNT)
               for amperes in (LOW_CURRENT, TRIM_CURRENT)]
     simulate(folder, checks)
-    figures = {"code": code, "search_density": found[code],
-               "search_runs": len(found)}
+    figures = {"code": code, "search_runs": len(found), "search_last_code": last, "search_density": found[last],
+               "search_codes_off": codes_off(last, found[last], target)}
     for amperes, run in zip((LOW_CURRENT, TRIM_CURRENT), checks):
         label = f"{amperes * 1e9:g}na"
         count, corrected = densities(folder, run, rail)

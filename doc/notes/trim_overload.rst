@@ -6,4 +6,6 @@ In the first CI run the trim bench stopped at the fast corner after its first se
 32 counted cycles held only ones, and the residue correction had no packet step to fit.
 
 The search now treats a window of only ones as an overloaded loop and starts again 16 codes higher (about 16% more
-packet), then goes on as before. It may take four runs instead of three.
+packet). The code is then taken from the run at that code by the design step, without a second run to check it,
+so an overloaded mid code still costs two search runs. Only a loop that overloads at code 48 as well takes a third
+run, at code 63.
