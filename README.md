@@ -92,7 +92,8 @@ the specification. Its last line is its verdict, and only `SIGNOFF PASS` is sign
 everything that failed is on the pending list.
 
 Run the whole channel at one corner (typical, slow or fast), with the supply and temperature of your choice. It
-reports the cycles simulated as it goes:
+reports the cycles simulated as it goes, and like `make model` and `make budget` it first draws the integrator core
+when build/layout holds none:
 
     make bench CORNER=typical VDD=3.3 TEMP=27
 
@@ -126,7 +127,7 @@ the routed design and a 5% derate (late 1.05, early 0.95). The flow and the timi
 | area_um2 | area of the standard cells, fill cells aside |
 
 Fit the Python model to block runs at one corner and print what it fitted and the SNDR of its bit-true loop, or
-print the error budget as input-referred currents:
+print the error budget as input-referred currents. Both report each block run as it starts and ends:
 
     make model CORNER=slow
     make budget CORNER=typical
