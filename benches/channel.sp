@@ -27,8 +27,8 @@ while cycles lt total
   let cycles = cycles + 24
 end
 
-* Cap the step at 5 ns, because longer steps stalled the timestep in the first channel runs
-tran 20n 211.3u 0 5n
+* Cap the step at the 20 ns print step; the stimulus's breakpoints hold it near 2 ns after each clock edge
+tran 20n 211.3u 0 20n
 let cycles = 24
 while cycles lt total
   shell echo "channel: cycles $&cycles of $&total" >&2

@@ -18,9 +18,8 @@ save v(clk_l) v(bit_l) v(xchannel.out) v(vcm) i(vavdd) v(xchannel.p2) v(xchannel
 * Count 64 cycles after the settle
 * At 2 nA a one comes every 46 to 51 cycles, so any 64 cycles hold one, which the residue correction needs to fit
 * the packet step; windows of 40 to 100 cycles of one fast run read the same density within 0.02 %FS
-* Cap the step at 5 ns, because longer steps stalled the timestep in the first channel runs
-tran 20n 78.6u 0 5n
-
+* Cap the step at the 20 ns print step; the stimulus's breakpoints hold it near 2 ns after each clock edge
+tran 20n 78.6u 0 20n
 * Write the waveforms for the counting script
 let clk_l = v(clk_l)
 let bit_l = v(bit_l)

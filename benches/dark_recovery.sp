@@ -18,9 +18,8 @@
 .control
 set num_threads=1
 save v(xchannel.xmodulator.out) v(vcm) v(sel0_l) v(rst_l) v(dvdd)
-* Cap the step at 5 ns, because longer steps stalled the timestep in the first channel runs
-tran 20n 27.3u 0 5n
-
+* Cap the step at the 20 ns print step; the stimulus's breakpoints hold it near 2 ns after each clock edge
+tran 20n 27.3u 0 20n
 * Take out at the end of p2 just before the change
 let period = 976.6n
 let start = 200n

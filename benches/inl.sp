@@ -26,7 +26,7 @@ foreach nanoamps 5 23 41 59 77 95
   alter ipd1 $&amps
   alter ipd2 $&amps
   alter ipd3 $&amps
-  tran 20n 47.6u 0 5n
+  tran 20n 47.6u 0 20n
   let clk_l = v(clk_l)
   let bit_l = v(bit_l)
   let out = v(xchannel.out)

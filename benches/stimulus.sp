@@ -29,6 +29,15 @@ XCvcm vcm 0 cap_cmim w=25u l=25u
 Vclk clk_source 0 pulse(0 {vdd} {start} 2n 2n {period/2-2n} {period})
 Rclk clk_source clk 1k
 
+* Set breakpoints through each clock edge and the 65 ns after it
+* The DAC's delayed phase edges fall 20 to 50 ns after a clock edge and the comparator decides soon after, so
+* these hold the step near 2 ns there. The kit's PSP model has no Newton limiting, and a longer step across one
+* of those edges can drive the iterates far past the rails, where ngspice starts its retry.
+Vbreak_edge break_edge 0 pulse(0 1 {start+0.5n} 0.5n 0.5n 0.5n {period/2})
+Vbreak_early break_early 0 pulse(0 1 {start+10n} 5n 5n 5n {period/2})
+Vbreak_middle break_middle 0 pulse(0 1 {start+30n} 5n 5n 5n {period/2})
+Vbreak_late break_late 0 pulse(0 1 {start+50n} 5n 5n 5n {period/2})
+
 * Release rst at the falling clock edge after cycle 8, and pulse it with the channel change
 Vrst rst_source 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0 {change} 0 {change+2n} {vdd}
 + {change_release} {vdd} {change_release+2n} 0)

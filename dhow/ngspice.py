@@ -1,4 +1,4 @@
-"""ngspice runs with a second try"""
+"""ngspice runs side by side"""
 
 import dataclasses
 import os
@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 from typing import Callable
 
-STEP_CAPS_NS = (5, 2, 1)
+STEP_CAP_NS = 20
 PROGRESS = re.compile(r"^\w+: cycles \d+ of \d+$", re.M)
 POLL_SECONDS = 2
 STALL = re.compile(r"timestep too small", re.I)
@@ -36,14 +36,14 @@ def report(message):
 class Run:
     """One ngspice run: its name in the run folder, its deck at a step cap in ns, and the counted cycles it holds.
 
-    cpu adds up every try; step_cap_ns is the cap of the try that ran through.
+    cpu is the CPU seconds of the run; step_cap_ns is the largest step that its deck allows.
     """
 
     name: str
     deck: Callable[[float], str]
     count: int
     cpu: float = 0.0
-    step_cap_ns: float = STEP_CAPS_NS[0]
+    step_cap_ns: float = STEP_CAP_NS
 
 
 def start(folder, run, step_cap_ns):
@@ -73,7 +73,7 @@ def relay_progress(folder, runs, relayed):
 def simulate(folder, runs, jobs=None):
     """Run the decks side by side, at most jobs at once, one ngspice thread each; add up each run's CPU seconds.
 
-    A run that stalls the timestep is started again at the next step cap of STEP_CAPS_NS.
+    A run that stalls the timestep fails like any other, because a stall is a fault of the circuit or the deck.
     """
     waiting = list(runs)
     jobs = len(waiting) if jobs is None else jobs
@@ -85,7 +85,7 @@ def simulate(folder, runs, jobs=None):
         while started or waiting:
             while waiting and len(started) < jobs:
                 run = waiting.pop(0)
-                process = start(folder, run, STEP_CAPS_NS[0])
+                process = start(folder, run, STEP_CAP_NS)
                 started[process.pid] = (process, run)
             pid, status, usage = os.wait4(-1, os.WNOHANG)
             if pid == 0:
@@ -100,13 +100,10 @@ def simulate(folder, runs, jobs=None):
             run.cpu += usage.ru_utime + usage.ru_stime
             report(f"{run.name} ended with exit code {process.returncode} after {run.cpu:.0f} s of CPU")
             log = (folder / f"{run.name}.log").read_text(errors="replace")
-            caps = [cap for cap in STEP_CAPS_NS if cap < run.step_cap_ns]
-            if STALL.search(log) and caps:
-                (folder / f"{run.name}.log").rename(folder / f"{run.name}.cap{run.step_cap_ns:g}ns.log")
-                report(f"{run.name} stalled the timestep, so it runs again")
-                process = start(folder, run, caps[0])
-                started[process.pid] = (process, run)
-                continue
+            stall = STALL.search(log)
+            if stall:
+                line = log[log.rfind("\n", 0, stall.start()) + 1:].split("\n")[0].strip()
+                raise SimulationError(f"{run.name} stalled the timestep: {line}; see {folder / run.name}.log")
             if process.returncode != 0:
                 raise SimulationError(f"ngspice ended {run.name} with exit code {process.returncode}; see {folder / run.name}.log")
             failure = FAILURE.search(log)

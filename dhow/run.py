@@ -1,4 +1,4 @@
-"""Channel bench with a second try"""
+"""Whole-channel bench runner"""
 
 import argparse
 import os
@@ -13,7 +13,7 @@ from dhow.trim import CHANNEL, ROOT, TrimError, environment, existing, leaf_file
 BENCHES = ROOT / "benches"
 CHANNEL_INCLUDE = re.compile(r"(?im)^\.include\s+\.\./spice/dhow_channel\.spice\s*$")
 LOCAL_INCLUDE = re.compile(r"(?im)^(\.include\s+)(\w+\.sp)\s*$")
-STEP_CAP = re.compile(r"(?m)^(\s*tran\s+\S+\s+\S+\s+0\s+)5n\s*$")
+STEP_CAP = re.compile(r"(?m)^(\s*tran\s+\S+\s+\S+\s+0\s+)20n\s*$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
 
 
@@ -23,7 +23,7 @@ class BenchError(RuntimeError):
 
 def deck_text(bench_text, header, cells, step_cap_ns):
     """The bench deck with the header after its title, its own includes made absolute, the cells in place of the
-    channel include, and each tran's 5 ns step cap set to step_cap_ns."""
+    channel include, and each tran's 20 ns step cap set to step_cap_ns."""
     title, _, body = bench_text.partition("\n")
     if not title.startswith("*"):
         raise BenchError("the deck does not begin with a title line")
@@ -40,7 +40,7 @@ def deck_text(bench_text, header, cells, step_cap_ns):
     body = LOCAL_INCLUDE.sub(local, body)
     body, caps = STEP_CAP.subn(rf"\g<1>{step_cap_ns:g}n", body)
     if caps == 0:
-        raise BenchError("the deck has no tran with a 5 ns step cap")
+        raise BenchError("the deck has no tran with a 20 ns step cap")
     return f"{title}\n\n.include {header}\n{body}"
 
 
@@ -65,7 +65,7 @@ def main():
         text = bench.read_text()
         name = bench.stem
 
-        # Run the deck, again at a smaller step cap if it stalls
+        # Run the deck
         run = Run(name, lambda step_cap_ns: deck_text(text, header, cells, step_cap_ns), 0)
         simulate(folder, [run])
         printed = figures((folder / f"{name}.log").read_text(errors="replace"))

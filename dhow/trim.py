@@ -58,7 +58,7 @@ $cells
 .control
 set num_threads=1
 save v(clk_l) v(bit_l) v(xchannel.out) v(vcm)
-* Cap the step at $step_cap_ns ns, because longer steps stalled the timestep in the first channel runs
+* Cap the step at the $step_cap_ns ns print step; the stimulus's breakpoints hold it near 2 ns after each clock edge
 tran 20n $stop 0 ${step_cap_ns}n
 
 * Write the waveforms

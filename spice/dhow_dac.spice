@@ -21,33 +21,34 @@ XMp2_start_na p2_start clock_b vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMp2_start_nb p2_start p1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Delay p1 through a current-starved inverter into a MIM load
-* Long devices with fixed gates sit between the switches and the output, so the input edge
-* couples only into the inner nodes; a long switching gate kicked the output a volt past the rails
-* The 12 um devices into 27 fF hold the non-overlap near 11 ns at every corner
-XMp1_slow_ps p1_slow_pmid p1_start avdd avdd sg13_hv_pmos w=0.5u l=0.45u
-XMp1_slow_pl p1_slow vss p1_slow_pmid avdd sg13_hv_pmos w=0.5u l=12u
-XMp1_slow_nl p1_slow avdd p1_slow_nmid vss sg13_hv_nmos w=0.5u l=12u
-XMp1_slow_ns p1_slow_nmid p1_start vss vss sg13_hv_nmos w=0.5u l=0.45u
-XCp1_slow p1_slow vss cap_cmim w=4.25u l=4.25u
+* Long devices with fixed gates sit at the rails and short switches at the output. A long switching gate kicked
+* the output a volt past the rails, and a switch closing onto an inner node held only in weak inversion drove the
+* simulator's iterates far past the rails, so each inner node now rests on its rail while its switch is open.
+* The 12 um devices into 63 fF hold the non-overlap near 12 ns at every corner
+XMp1_slow_pl p1_slow_pmid vss avdd avdd sg13_hv_pmos w=0.5u l=12u
+XMp1_slow_ps p1_slow p1_start p1_slow_pmid avdd sg13_hv_pmos w=0.5u l=0.45u
+XMp1_slow_ns p1_slow p1_start p1_slow_nmid vss sg13_hv_nmos w=0.5u l=0.45u
+XMp1_slow_nl p1_slow_nmid avdd vss vss sg13_hv_nmos w=0.5u l=12u
+XCp1_slow p1_slow vss cap_cmim w=6.5u l=6.5u
 
 * Drive p1: the bottom plates to vss and the strobe delay
 XMp1_p p1 p1_slow avdd avdd sg13_hv_pmos w=4u l=0.45u
 XMp1_n p1 p1_slow vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Delay p2 the same way
-XMp2_slow_ps p2_slow_pmid p2_start avdd avdd sg13_hv_pmos w=0.5u l=0.45u
-XMp2_slow_pl p2_slow vss p2_slow_pmid avdd sg13_hv_pmos w=0.5u l=12u
-XMp2_slow_nl p2_slow avdd p2_slow_nmid vss sg13_hv_nmos w=0.5u l=12u
-XMp2_slow_ns p2_slow_nmid p2_start vss vss sg13_hv_nmos w=0.5u l=0.45u
-XCp2_slow p2_slow vss cap_cmim w=4.25u l=4.25u
+XMp2_slow_pl p2_slow_pmid vss avdd avdd sg13_hv_pmos w=0.5u l=12u
+XMp2_slow_ps p2_slow p2_start p2_slow_pmid avdd sg13_hv_pmos w=0.5u l=0.45u
+XMp2_slow_ns p2_slow p2_start p2_slow_nmid vss sg13_hv_nmos w=0.5u l=0.45u
+XMp2_slow_nl p2_slow_nmid avdd vss vss sg13_hv_nmos w=0.5u l=12u
+XCp2_slow p2_slow vss cap_cmim w=6.5u l=6.5u
 
 * Drive p2: the bottom plates to vref
 XMp2_p p2 p2_slow avdd avdd sg13_hv_pmos w=4u l=0.45u
 XMp2_n p2 p2_slow vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Delay the comparator strobe from p1
-* A weak first stage puts the comparator's reset about 5 ns after p1 falls and 5 ns before p2 rises, so its
-* kick-back on out and vcm lands at the start of p2 and settles about 440 ns before the top plates open
+* A weak first stage moves the comparator's reset about 5 ns after p1 falls and 5 ns before p2 rises, so its
+* kick-back on vcm comes after the top plates have left vcm
 XMstrobe_b_p strobe_b p1 avdd avdd sg13_hv_pmos w=0.5u l=8u
 XMstrobe_b_n strobe_b p1 vss vss sg13_hv_nmos w=0.5u l=8u
 XMstrobe_p strobe strobe_b avdd avdd sg13_hv_pmos w=2u l=0.45u
@@ -55,7 +56,7 @@ XMstrobe_n strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Steer the top plates into vin on a one: tinb = NAND(p2_start, bit), tin its inverse
 * The top-plate logic takes the phases before their delay stages, so at the end of each phase the top plates
-* open about 30 ns before the bottom plates and no bottom-plate edge reaches vin or a floating top plate
+* open about 10 ns before the bottom plates and no bottom-plate edge reaches vin or a floating top plate
 XMtinb_pa tinb p2_start avdd avdd sg13_hv_pmos w=1u l=0.45u
 XMtinb_pb tinb bit avdd avdd sg13_hv_pmos w=1u l=0.45u
 XMtinb_na tinb p2_start tin_mid vss sg13_hv_nmos w=1u l=0.45u

@@ -1,4 +1,4 @@
-"""ngspice runs with a second try"""
+"""ngspice runs side by side"""
 
 from pathlib import Path
 
@@ -7,14 +7,14 @@ import pytest
 from dhow import ngspice
 
 
-# Stand in for ngspice: stop on the words in FAKE_FAILURE, else stall whenever the deck caps the step at 5 ns
+# Stand in for ngspice: stop on the words in FAKE_FAILURE, else stall whenever the deck caps the step at 20 ns
 FAKE_NGSPICE = """#!/bin/sh
 deck="$2"
 if [ -n "$FAKE_FAILURE" ]; then
   echo "$FAKE_FAILURE"
   exit 1
 fi
-if grep -q "^tran .* 5n$" "$deck"; then
+if grep -q "^tran .* 20n$" "$deck"; then
   echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 6.25e-21: trouble with node vref"
   exit 1
 fi
@@ -39,23 +39,20 @@ def stub_deck(step_cap_ns):
     return f"* stub\ntran 20n 1u 0 {step_cap_ns:g}n\n"
 
 
-def test_a_stalled_run_runs_again_at_a_smaller_step(fake_ngspice):
+def test_a_stalled_run_fails_and_is_not_run_again(fake_ngspice):
     runs = [ngspice.Run("check_10na", stub_deck, 200), ngspice.Run("check_90na", stub_deck, 200)]
-    ngspice.simulate(fake_ngspice, runs)
-    for run in runs:
-        print(f"{run.name}: ran through at {run.step_cap_ns} ns; logs {sorted(p.name for p in fake_ngspice.glob(run.name + '*.log'))}")
-        assert run.step_cap_ns == 2
-        assert "ran through" in (fake_ngspice / f"{run.name}.log").read_text()
-        assert "Timestep too small" in (fake_ngspice / f"{run.name}.cap5ns.log").read_text()
-        assert "0 2n" in (fake_ngspice / f"{run.name}.sp").read_text()
+    with pytest.raises(ngspice.SimulationError, match="stalled the timestep: .*Timestep too small") as error:
+        ngspice.simulate(fake_ngspice, runs)
+    print(error.value)
+    assert "0 20n" in (fake_ngspice / "check_10na.sp").read_text()
+    assert not list(fake_ngspice.glob("*.cap*.log"))
 
 
-def test_a_run_that_stalls_at_every_step_fails(fake_ngspice):
-    run = ngspice.Run("search_code32", lambda step_cap_ns: "* stub\ntran 20n 1u 0 5n\n", 32)
-    with pytest.raises(ngspice.SimulationError, match="exit code 1"):
-        ngspice.simulate(fake_ngspice, [run])
-    print(f"logs {sorted(p.name for p in fake_ngspice.glob('*.log'))}")
-    assert run.step_cap_ns == ngspice.STEP_CAPS_NS[-1]
+def test_a_run_that_ends_well_passes(fake_ngspice):
+    run = ngspice.Run("search_code32", lambda step_cap_ns: "* stub\ntran 20n 1u 0 10n\n", 32)
+    ngspice.simulate(fake_ngspice, [run])
+    assert "ran through" in (fake_ngspice / "search_code32.log").read_text()
+    assert run.step_cap_ns == ngspice.STEP_CAP_NS
 
 
 def test_another_failure_is_not_run_again(fake_ngspice, monkeypatch):
@@ -64,7 +61,7 @@ def test_another_failure_is_not_run_again(fake_ngspice, monkeypatch):
     with pytest.raises(ngspice.SimulationError, match="exit code 1"):
         ngspice.simulate(fake_ngspice, [run])
     print(f"logs {sorted(p.name for p in fake_ngspice.glob('*.log'))}")
-    assert run.step_cap_ns == 5
+    assert run.step_cap_ns == 20
     assert sorted(p.name for p in fake_ngspice.glob("*.log")) == ["search_code48.log"]
 
 

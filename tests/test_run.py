@@ -15,9 +15,9 @@ BENCH = """* Whole channel at 50 nA
 .include ../spice/dhow_channel.spice
 
 .control
-tran 20n 211.3u 0 5n
+tran 20n 211.3u 0 20n
 foreach nanoamps 5 23
-  tran 20n 47.6u 0 5n
+  tran 20n 47.6u 0 20n
 end
 .endc
 .end
@@ -35,14 +35,14 @@ def test_the_deck_gets_the_header_the_cells_and_the_cap():
     assert ".include /cells/a.spice" in lines and ".include /cells/b.spice" in lines
     assert "../spice" not in text
     assert "tran 20n 211.3u 0 2n" in lines and "  tran 20n 47.6u 0 2n" in lines
-    assert " 5n" not in text
+    assert " 20n\n" not in text
 
 
 @pytest.mark.parametrize("broken", [
     BENCH.replace("* Whole channel at 50 nA", "Whole channel at 50 nA"),
     BENCH.replace(".include ../spice/dhow_channel.spice\n", ""),
     BENCH.replace("stimulus.sp", "nothere.sp"),
-    BENCH.replace(" 0 5n", " 0 4n"),
+    BENCH.replace(" 0 20n", " 0 4n"),
 ])
 def test_a_deck_that_cannot_be_run_as_written_fails(broken):
     with pytest.raises(run.BenchError) as error:

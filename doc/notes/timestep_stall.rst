@@ -1,70 +1,237 @@
-Timestep stall at the p1 edge
-=============================
+Timestep stall at the delayed phase edges
+=========================================
 
-Whole-channel runs of the redesigned channel stopped with "Timestep too small", the step at 6.25e-21 s, named at the
-area diode of the selected photodiode (or at node vref when the photodiodes and the pin decoupling were plain
-capacitors). Every stall came 27 to 29 ns after a rising clock edge at typical and slow and 20 ns after it at fast,
-which is where p1 falls. On that edge p1 opened the bottom-plate switch to vss and, as the comparator strobe, reset the
-comparator.
+The whole-channel benches no longer need a second try at a smaller step cap. Two changes keep ngspice's Newton
+iterations within reach of the solution where the DAC's delayed edges fall:
 
-The cause is not fully found. The step before the edge is about 2.5 ns, and a step across p1's fast edge fails Newton.
-Once the step has shrunk, the photodiode's convergence test can no longer pass: ngspice's diode test (dioconv.c) compares
-the current with a prediction whose conductance includes the junction capacitance over the step, so it tightens as
-the step falls, and the step ends at the floor that ngspice allows, 1e-11 of the 5 ns cap (traninit.c). The runs below
-are plain ngspice with signoff's header, 216 cycles of the channel bench at 50 nA, one thread, 2026-12-23.
+- The channel stimulus sets breakpoints through each clock edge (every 0.5 ns) and over the 10 to 65 ns after it
+  (every 5 ns), so no step across a delayed phase edge, a strobe edge or a comparator decision is much longer
+  than 2 ns. Every bench that includes the stimulus, and the trim command's deck, gets them.
+- In each phase delay the long devices with fixed gates sit at the rails and the short switches at the output,
+  so an inner node rests on its rail while its switch is open. The MIM load is 6.5 um square (63 fF) to keep the
+  non-overlap.
+
+The retry in dhow.run is still in place. No run below needed it.
+
+Reproducing a stall
+-------------------
+
+A stall is deterministic, and a short deck shows the one that the CI runs met at the slow corner. Take the channel
+bench with the extracted core (50 nA, code 32) and the DAC of commit ad00a6b, at ff transistors, -40 C and 3.0 V
+with bcs resistors, capacitors and HBTs and vddl 1.08. Keep its ``tran 20n 211.3u 0 5n`` and add ``stop when time
+= 1.4u``. It stops with "Timestep too small" at 1.20077 us, 24 ns after the second rising clock edge, after 10.8 s
+of analysis. You get the netlist and the header from ``signoff sim signoff/dhow_column.toml channel --corner fast
+--out DIR``, stopped once the deck is written, and then edit the header's ``.temp``, ``.param vdd`` and ``.param
+vddl``.
+
+The message names the area diode of the photodiode on vin. That is only the last element whose convergence test
+ran. Two tools show what happens inside the failing step:
+
+- ``set ngdebug`` before the ``tran`` makes ngspice print "non-convergence, node vref is nan" for each retry.
+- A probe in Verilog-A with one port for each named node, whose analog block only calls ``$display`` with
+  ``$abstime`` and every port voltage, prints one line for each Newton iteration. Compile it with openvaf and load
+  it with an ``osdi`` line in the .spiceinit. It has no branches, so it adds nothing to the matrix, and the
+  reproduction stalls at the same point with the same counts with the probe in place.
+
+Cause
+-----
+
+The step before the stall is 3.47 ns, and the next try is 4.97 ns across p1's fall. With the old DAC, p1 drove the
+top-plate logic directly, and the stack node between the p1 PMOS and the p2 and bit_b PMOS of tcmb sat at 0.69 V,
+held to the low tcmb only by devices in weak inversion. As p1 falls inside the step, the p1 PMOS drives current
+into that node, whose only conductance is capacitive, and the third iterate puts it at 26.7 V. The kit's PSP model
+has no Newton limiting (its Verilog-A calls no ``$limit``), so nothing pulls the iterate back. The excursion spreads
+through tcmb and tcm to the top-plate switches, the top plate, vin, the mux selects and the photodiode nodes, which
+reach 1e7 V at iteration 72, and iteration 73 is NaN.
+
+ngspice then cuts the step by 8 and tries again, but it leaves the node voltages at the last iterate. Its own
+device models predict their first iterate from the stored states, while the OSDI devices read the previous
+solution, so every retry starts from NaN. Each of the 13 retries down to 5e-20 s runs its 100 iterations on NaN,
+and the run stops. ngspice never runs fewer than 100 iterations a try (itl4 of 5, 8 and 12 gave the same run as the
+default), so a diverging try has that long to grow.
+
+The same kind of divergence happens at every corner, about once a cycle, wherever a delayed edge (p1 or p2, the
+start of the next phase, the strobe, the comparator's decision) lands inside a step of several nanoseconds. Most
+recover, because the retry from a finite iterate at a shorter step still converges. With the top plates on
+p1_start and p2_start (commit 9192256) the reproduction runs through, but the divergence remains: it starts at the
+inner node of the p1 delay, where the short switch closes onto a node held at vdd - Vt only through the long
+device, and at p1_start and tcmb. The delay change alone, without the breakpoints, stalled the same way at 9.50 us
+in a 20-cycle run at typical without the step cap: the first try reached 7e4 V and the retry from there went NaN.
+
+Runs
+----
+
+Each count is the number of Newton tries with an iterate more than 10 V past a rail in 20 cycles of the channel
+bench (extracted core, 50 nA, code 32), from the probe, 2026-12-23. The corner ff, -40 C, 3.0 V is the reproduction's.
 
 .. list-table::
    :header-rows: 1
 
-   * - change from the design of commit 190947d
-     - corners run
+   * - design
+     - step cap
+     - typical
+     - slow
+     - fast
+     - ff, -40 C, 3.0 V
+   * - DAC of commit ad00a6b
+     - 5 ns
+     - 25
+     - 45
+     - 20
+     - stalled at 1.20 us
+   * - top plates on the start phases (commit 9192256)
+     - 5 ns
+     - 7
+     - 20
+     - 1
+     - 35
+   * - the same
+     - none
+     - 45
+     - 34
+     - 21
+     - 40
+   * - the same
+     - 2 ns
+     - 0
+     - 1
+     - not run
+     - 0
+   * - the same with the breakpoints
+     - 5 ns
+     - 1
+     - 1
+     - 0
+     - 0
+   * - the same with the breakpoints
+     - none
+     - 1
+     - 1
+     - 0
+     - 6
+   * - breakpoints and the new phase delays (this design)
+     - 5 ns
+     - 0
+     - 0
+     - 0
+     - 0
+   * - the same
+     - none
+     - 0
+     - 0
+     - 0
+     - 0
+
+The stalls of the CI runs and the whole runs, on the extracted core, 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - design
+     - corner
      - result
-   * - none (gear, reltol 1e-4, 5 ns cap)
-     - typical
-     - stalled at 12.9 us
-   * - no step cap
-     - typical
-     - stalled at 74.4 us
-   * - gmin 1e-15
-     - typical, fast
-     - stalled at 69.6 and 72.5 us
-   * - rshunt 1e12, no step cap
-     - typical
-     - stalled at 41.2 us
-   * - abstol 1e-14
-     - typical, slow
-     - both stalled
-   * - trap in place of gear
-     - typical, slow, fast
-     - all three stalled within 20 us
-   * - KLU in place of Sparse
-     - typical (dark_recovery)
-     - stalled at 2.18 us, where Sparse ran through
-   * - photodiodes and pin decoupling as plain capacitors
-     - typical, slow
-     - both stalled
-   * - bottom-plate switch to vss opened about 5 ns after p1 falls
-     - typical, fast
-     - both ran through
-   * - comparator strobe about 5 ns after p1
-     - typical, fast
-     - both ran through
-   * - comparator strobe about 2 ns after p1
-     - typical, slow, fast
-     - typical and fast ran through; slow stalled at 97.9 us, and a `signoff sim` of the channel bench at slow on
-       the extracted core stalled at 127.2 us
-   * - comparator strobe about 5 ns after p1 (the design now), extracted core
-     - slow at 50 and 90 nA
-     - both ran through
+   * - the reproduction above
+     - DAC of commit ad00a6b
+     - ff, -40 C, 3.0 V
+     - stalled at 1.20077 us
+   * - the same
+     - that DAC with the breakpoints
+     - ff, -40 C, 3.0 V
+     - ran to 1.4 us
+   * - the same
+     - this design
+     - ff, -40 C, 3.0 V
+     - ran to 1.4 us with no iterate 10 V past a rail
+   * - trim check at 10 nA, code 23, 5 ns cap
+     - DAC of commit ad00a6b
+     - slow
+     - stalled at 141.837 us, as in CI
+   * - the same
+     - that DAC with the breakpoints
+     - slow
+     - ran to 142 us
+   * - channel bench, 216 cycles, no step cap
+     - commit 9192256
+     - slow
+     - ran through, 983 s
+   * - the same
+     - this design
+     - slow
+     - ran through, 963 s
 
-The bottom plates must open before the top plates, so the comparator's strobe was moved instead: a weak inverter
-delays it from p1 by about 5 ns, still 5.4 ns before p2 rises at slow and 5.2 ns at fast (dac bench). That did not
-remove the stall. In a CI check run of commit 67fb408 (2026-12-23, extracted core) three runs at slow stalled at the 5
-ns cap: the dark bench at 55.9 us and the trim checks at 10 and 90 nA at 141.8 and 188.7 us, each 29 to 30 ns after a
-rising clock edge, where p1 falls, 5 ns before the strobe. Every other whole-channel run of that CI run went through
-at 5 ns. So the comparator's reset is not the trigger, and the event at p1's falling edge stays unexplained.
+Run cost
+--------
 
-Each whole-channel bench therefore runs through dhow.run, which runs a stalled deck again with the step capped at 2
-ns and then 1 ns, as the trim command does, and prints the cap that the run needed (step_cap_ns). The three runs
-went through at the second try, at 2 ns, and with both tries they cost 1109, 2204 and 2434 s of CPU, of which the
-stalled tries had taken 358, 862 and 1144 s. The final CI run of commit 7eb0783 stalled at the same three places. The stall stands in the pending list (timestep_stall) until no run needs the second try.
+The breakpoints add about 55 accepted timepoints a cycle and the new delays remove about 35 rejected ones, so the
+Newton iterations a cycle fall slightly. Without the step cap a cycle takes about 115 fewer accepted timepoints
+and 8% fewer iterations. The figures below are from ``rusage`` over 20-cycle runs of the channel bench (extracted
+core, 50 nA, code 32, one thread), 2026-12-23, on a machine shared with other runs, so the CPU seconds carry about
+15% of noise and the iterations are the steadier figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - corner
+     - step cap
+     - CPU s a cycle
+     - accepted a cycle
+     - rejected a cycle
+     - iterations a cycle
+   * - commit 9192256
+     - typical
+     - 5 ns
+     - 3.94
+     - 633
+     - 210
+     - 2936
+   * - this design
+     - typical
+     - 5 ns
+     - 4.06
+     - 687
+     - 177
+     - 2843
+   * - commit 9192256
+     - typical
+     - none
+     - 3.73
+     - 515
+     - 213
+     - 2765
+   * - this design
+     - typical
+     - none
+     - 3.14
+     - 570
+     - 177
+     - 2614
+   * - commit 9192256
+     - slow
+     - 5 ns
+     - 5.02
+     - 626
+     - 200
+     - 2907
+   * - this design
+     - slow
+     - 5 ns
+     - 4.98
+     - 691
+     - 178
+     - 2889
+   * - commit 9192256
+     - slow
+     - none
+     - 4.15
+     - 503
+     - 200
+     - 2715
+   * - this design
+     - slow
+     - none
+     - 4.07
+     - 575
+     - 178
+     - 2661
