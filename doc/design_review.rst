@@ -232,3 +232,30 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
      - minor
      - The comment states the timing as it now stands.
      - The dac bench (strobe_reset_ns, top_lead_ns).
+   * - R27
+     - The timestep stall is deterministic: the slow trim checks stalled at 141.837 and 188.715 us in two CI runs, 29
+       ns after a rising clock edge, and their reruns at a 2 ns step cap cost about 63 CPU-minutes of one CI run.
+     - serious
+     - Found at its cause (doc/notes/timestep_stall.rst): a Newton iterate across a delayed phase edge drove a node
+       held only through devices in weak inversion tens of volts past the rails, the kit's PSP model has no Newton
+       limiting, and ngspice restarts each smaller step from the diverged iterate. The phase delays now keep their
+       inner nodes on the rails, and the stimulus sets breakpoints after each clock edge. The retry is gone, so a
+       stall fails its run, and the whole-channel decks are capped only at their 20 ns print step.
+     - Every whole-channel bench of CI (channel, trim, inl, dark, dark_recovery, agreement) and the reproduction and
+       slow-corner restarts of the note.
+   * - R28
+     - The CI of ad00a6b pinned to two cores was stopped at 125 minutes with a third of its runs still to go.
+     - serious
+     - The stall's fix removed the reruns and the 5 ns cap; the trim search takes the code from the design step in
+       two runs of 10 + 16 cycles (doc/notes/trim_search.rst); the agreement bench counts 32 cycles and the dark bench
+       64, from their measured precision with the residue correction. The figures are in the README's run times and
+       doc/notes/run_time.rst.
+     - CI's wall and CPU time in the README (run_time in the pending list while a figure is missed).
+   * - R34
+     - On a fresh clone ``make bench`` stopped with "there is no file build/layout/dhow_integrator.gds", and ``make
+       model`` and ``make budget`` needed the drawn core too.
+     - minor
+     - The three targets draw the core first when build/layout holds none, and ``make model`` follows the model run's
+       log, so its block runs are reported as they start and end.
+     - Each README command was run in its own fresh clone on 2026-12-23 (the long ones stopped after their first
+       progress line).
