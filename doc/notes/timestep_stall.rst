@@ -11,7 +11,8 @@ iterations within reach of the solution where the DAC's delayed edges fall:
   so an inner node rests on its rail while its switch is open. The MIM load is 6.5 um square (63 fF) to keep the
   non-overlap.
 
-The retry in dhow.run is still in place. No run below needed it.
+No run below needed a second try, and there is none any more: dhow.run and the trim command fail a run that stalls, and
+the whole-channel decks are capped only at their 20 ns print step.
 
 Reproducing a stall
 -------------------
@@ -97,7 +98,7 @@ bench (extracted core, 50 nA, code 32), from the probe, 2026-12-23. The corner f
      - 1
      - not run
      - 0
-   * - the same with the breakpoints
+   * - the same with the breakpoints after each edge, none in the clock ramp
      - 5 ns
      - 1
      - 1
@@ -159,6 +160,27 @@ The stalls of the CI runs and the whole runs, on the extracted core, 2026-12-23:
      - this design
      - slow
      - ran through, 963 s
+   * - the same
+     - this design
+     - typical
+     - ran through, 667 s
+   * - channel bench, 216 cycles, 5 ns cap
+     - this design
+     - slow
+     - ran through, 1071 s
+   * - trim check at 10 nA, code 23, 5 ns cap
+     - this design
+     - slow
+     - ran through 211.3 us, 1056 s
+   * - trim check at 90 nA, code 23, 5 ns cap
+     - this design
+     - slow
+     - ran through 211.3 us, 1041 s
+
+The figures of the whole runs did not move with the step cap. At slow the residue-corrected density was 0.45595
+with the 5 ns cap and 0.45598 without it (0.455 plain, -4.5 %FS untrimmed, as with commit 9192256 alone). At
+typical without the cap it was 0.495 (0.5 %FS), and the supply current 30.0 uA, 1.4 uA above the last CI run because
+of the larger delay loads.
 
 Run cost
 --------
@@ -235,3 +257,15 @@ core, 50 nA, code 32, one thread), 2026-12-23, on a machine shared with other ru
      - 575
      - 178
      - 2661
+
+What is left
+------------
+
+- The ngspice behaviour is the root of the stall and should go to its developers: after a Newton failure the step
+  is cut but the node voltages keep the failed iterate, and OSDI devices start from it. The kit's PSP has no
+  ``$limit``. Either fix would let a diverging try recover at a shorter step.
+- The strobe delay's 0.5/8 um switching gates still kick strobe_b past the rails (-0.60 V to 4.69 V at fast). This
+  is in the converged solution, not a Newton excursion, and it caused no divergence in the runs above.
+- With the breakpoints, the 5 ns cap bought nothing against stalls, so the whole-channel decks now cap the step at
+  their 20 ns print step, which is ngspice's own limit for them (no cap at all gives the same step).
+- The 90 nA trim check of the old DAC, which stalled at 188.715 us in CI, was not rerun with the breakpoints.
