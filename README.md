@@ -24,52 +24,54 @@ to 3.6 V (packet_supply bench, typical, extracted core, 2026-12-23).
 
 ## Results
 
-Every row not yet met or built stands in `signoff/pending`, which `make test` prints. The transistor figures below
-come from the `signoff run` that `.ci/run` made on a clean clone of commit 7eb0783 on 2026-12-23, which
-ended SIGNOFF OPEN on signoff/dhow_column.toml and SIGNOFF PASS on signoff/dhow_integrator.toml. Every bench
-simulated the extracted integrator core with the other blocks as schematics (transistors with estimated wire loads).
-The worst corner is given where a row holds at every corner.
+Every row not yet met or built stands in `signoff/pending`, which `make test` prints. The figures below come from
+the `signoff run` that `.ci/run` made on a clean clone of commit decc3c1 on 2026-12-23, which ended SIGNOFF PASS on
+signoff/dhow_column.toml and on signoff/dhow_integrator.toml. Every bench simulated the extracted integrator core
+with the other blocks as schematics (transistors with estimated wire loads). The worst corner is given where a row
+holds at every corner.
 
 | row | limit | result | corner |
 |---|---|---|---|
 | ones-density error at 50 nA, mid trim code | at most 1.5 %FS at typical | 0.5 %FS (density 0.495) | typical |
-| ones-density error at 50 nA, untrimmed | at most 7 %FS | 4.0 %FS (-4.0 at slow, +4.0 at fast) | slow and fast |
-| analog supply current | at most 60 uA at typical | 28.6 uA (19.7 uA at slow, 41.8 uA at fast) | typical |
-| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.097 %FS (offset 0.102 %FS, gain -1.03%) | typical |
-| error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.171 %FS | fast |
-| the same over five mismatch samples | at most 1 %FS | 0.033 %FS | typical, sample 3 |
+| ones-density error at 50 nA, untrimmed | at most 7 %FS | 4.5 %FS (-4.5 at slow, +4.0 at fast) | slow |
+| analog supply current | at most 60 uA at typical | 30.0 uA (20.9 uA at slow, 42.9 uA at fast) | typical |
+| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.088 %FS (offset 0.111 %FS, gain -1.54%) | typical |
+| error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.165 %FS | slow |
+| the same over five mismatch samples | at most 1 %FS | 0.038 %FS | typical, sample 1 |
 | error at 10 nA after trim | at most 2 %FS | 0 %FS at every corner | every corner |
-| error at 90 nA after trim | at most 2 %FS | 0 %FS at every corner | every corner |
+| error at 90 nA after trim | at most 2 %FS | 0.5 %FS | typical and fast |
 | OTA loop gain, smallest of four switch states | at least 55 dB | 72.4 dB | fast |
 | phase margin, smallest of four switch states | at least 60 deg | 63.0 deg (reset state) | fast |
 | bias start-up from a 10 us ramp or a settled supply | at most 20 us | 7.0 us | slow |
 | integrator recovery after a channel change from a railed dark channel (own row) | at most 2 cycles | 0 cycles at every corner | every corner |
+| top plates open before the bottom plates (own row) | at least 1 ns | 26.9 ns | fast |
+| packet shift from 3.0 to 3.6 V, held vin (own row) | at most 0.2% | 0.006% | typical |
 | core loop gain and margin, drawn core alone (own rows) | at least 55 dB, 60 deg | 75.1 dB, 71.2 deg | fast |
-| SNDR after sinc2, -3 dBFS at 1.05 kHz, four start phases (model) | at least 48 dB | 54.0 dB (54.8 at typical, 55.6 at fast) | slow |
-| model against the transistors at 50 nA, residue-corrected | at most 1 %FS | 0.040 %FS (model 0.4584, transistors 0.4580) | slow |
+| SNDR after sinc2, -3 dBFS at 1.05 kHz, four start phases (model) | at least 48 dB | 53.8 dB (54.7 at typical, 55.4 at fast) | slow |
+| model against the transistors at 50 nA, residue-corrected | at most 1 %FS | 0.012 %FS (model 0.5391, transistors 0.5390) | fast |
 | decimator codes and flags that differ from the model's | none | none, 25 cases | |
 | decimator output bits unknown after reset | none | none | |
 | flow violations, slack at slow and fast with a 5% derate | none, at least 0 ns | none; setup 19.62 ns, hold 0.09 ns | hold at fast |
 
-The model, agreement, decimator and flow rows come from the CI run of commit 7d99106 on 2026-12-23, which ended
-SIGNOFF PASS on both configurations with the circuits of the run above; the model is fitted at each corner to block
-runs with the extracted core, and the agreement compares it with a whole-channel run on the extracted core.
-doc/datasheet.md, written by `make datasheet` from that run, has every figure at each corner.
+The model is fitted at each corner to block runs with the extracted core, and the agreement compares it with a
+whole-channel run on the extracted core. doc/datasheet.md was written by `make datasheet` from the CI run of commit
+7d99106, before the changes of the DAC's switch order and phase delays, and has not been written again.
 
 The trim code chosen at 27 C and 3.3 V was 31 at typical, 23 at slow and 40 at fast. With 200 counted cycles the
-plain count moves in steps of 0.5 %FS, so 0 means that the count landed exactly on 20 and 180. The residue-corrected
-errors at 10 and 90 nA are +0.072 and +0.078 %FS at typical, +0.090 and +0.179 %FS at slow and +0.062 and +0.089 %FS
-at fast. The drawn core's bounding box is 24,503 um2, and it passed DRC with no error and LVS with a match.
+plain count moves in steps of 0.5 %FS. The residue-corrected errors at 10 and 90 nA are +0.032 and -0.304 %FS at
+typical, +0.055 and -0.141 %FS at slow and +0.018 and -0.320 %FS at fast. The drawn core's bounding box is
+24,503 um2, and it passed DRC with no error and LVS with a match.
 
-The channel bench also prints the integrator output at the first counted decision (1.115 V at typical, 1.372 V at
-slow, 1.229 V at fast), its range over the counted cycles (1.042 V at slow to 1.714 V at fast) and the gap from p2
-falling to the strobe (14.1 ns at slow to 16.0 ns at fast). In the dark_recovery bench sel0_l and rst_l follow sel
-and rst within 1.9 ns at every corner.
+The channel bench also prints the integrator output at the first counted decision (1.461 V at typical, 1.367 V at
+slow, 1.217 V at fast), its range over the counted cycles (1.043 V at slow to 1.702 V at fast) and the gap from p2
+falling to the strobe (14.7 ns at typical to 14.9 ns at slow). In the dark_recovery bench sel0_l follows sel within
+1.9 ns at every corner.
 
 Crossings of the corners (ff at 105 C and 3.0 V, ss at -40 C and 3.6 V, ss transistors with bcs passives, ff with wcs)
-were run once outside CI by `make crossings` on commit ff37499, whose circuits are those of the CI run, with the
-drawn core. Every block's shortest bench met every limit there (doc/crossings.rst); the dark bench at ss, -40 C and
-3.6 V needed the second try at a 2 ns step cap.
+were run once outside CI by `make crossings` on commit ff37499, before the changes of the DAC, with the drawn core.
+Every block's shortest bench met every limit there (doc/crossings.rst). `make crossings` now also runs the trim at
+3.0 and 3.6 V and 27 C for each process corner with the code chosen at 3.3 V; that has not been run yet and stands in
+the pending list.
 
 ## Drawn core
 
@@ -261,20 +263,32 @@ decim_chan_unreset.patch (chan without a reset value).
 
 ## Run times
 
-In the CI run of 7d99106 `.ci/run` took 45 minutes of wall time on 8 cores and 270 minutes of CPU, against the
-specification's 30 minutes and the 200 minutes of CPU that let CI land on a machine with 2 cores. Both are missed and
-stand in the pending list (run_time). One whole-channel run of 16 + 200 cycles (the channel bench) took 687 s of one
-thread at typical (3.2 s a cycle) and 1006 s at slow (4.7 s a cycle), against the budget of 7 and 15 minutes, with
-the other jobs of CI running beside it. The model bench took 92 to 102 s of CPU a corner, and the agreement bench,
-its block runs and 16 + 100 whole-channel cycles, 448 s at typical and 625 s at slow. The first channel took 23 and
-51 minutes.
+The clean-clone `.ci/run` of commit decc3c1 on 2026-12-23 took 37 minutes of wall time on 8 cores and 222 minutes
+of CPU (user and system, from `times` at its end), against 30 minutes and 180 minutes. A `make crossings` run shared
+the machine for its first 25 minutes, so the wall time is an upper bound. Both figures are missed and stand in the
+pending list (run_time). On a machine with 2 cores the same CPU comes to about 111 minutes of wall time, close to the
+120 minutes after which CI lands nothing.
 
-Whole-channel runs still stall the ngspice timestep now and then, always at p1's falling edge, and the cause is not
-fully found (doc/notes/timestep_stall.rst). Every whole-channel bench then runs the deck again with the step capped at
-2 ns and prints the cap it needed. In the CI run of 7eb0783 three runs at slow needed it (the dark bench and both
-trim checks), and with both tries those runs took 988, 1935 and 2141 s of CPU; the slow trim was CI's longest job.
-In the CI run of 7d99106 the dark bench and the trim at slow needed it again. doc/notes/run_time.rst has
-the cost of a cycle before and after the redesign, and the settings that were tried.
+The CPU of each bench, added over its corners and samples, in that run:
+
+| bench | whole-channel cycles | CPU (s) |
+|---|---|---|
+| trim | 3 x (2 x 26 + 2 x 216) | 5,321 |
+| channel | 3 x 216 | 2,615 |
+| dark | 8 x 80 | 2,049 |
+| inl | 6 x 48 | 984 |
+| agreement | 3 x 48, and five block decks a corner | 788 |
+| dark_recovery | 3 x 27 | 305 |
+| model | five block decks a corner | 304 |
+
+A whole-channel cycle cost 3.5 s of one thread at typical and 5.0 s at slow (channel bench), against the budget of
+1.9 s. signoff starts its runs in the order of the specification's rows, so the channel and trim runs, the longest,
+start first. The trim command runs its two check runs side by side.
+
+The timestep stall is mended at its cause (doc/notes/timestep_stall.rst), so no run is tried again: a run that stalls
+fails its bench. The whole-channel decks cap the step only at their 20 ns print step, and the stimulus sets
+breakpoints after each clock edge. doc/notes/run_time.rst has the cost of a cycle before and after each change and
+the settings that were tried.
 
 ## Files
 
