@@ -170,3 +170,65 @@ The model, agreement, decimator and flow benches changed no block of the channel
 agreement bench 448, 625 and 445 s, of which 16 + 100 whole-channel cycles are about 3.0 s a cycle at typical and 4.5 s
 at slow. The channel bench took 687 s at typical and 1006 s at slow in the same run (3.2 and 4.7 s a cycle). CI took
 45 minutes of wall time and 270 minutes of CPU in all.
+
+The stall's fix and the counted cycles
+--------------------------------------
+
+The DAC's top plates moved to the phases before the delay stages, the phase delays now hold their inner nodes on the
+rails, and the stimulus sets breakpoints after each clock edge (doc/notes/timestep_stall.rst). With no stall left,
+the retry at smaller step caps is gone and the whole-channel decks cap the step only at their 20 ns print step. The
+figures below are from ``rusage`` over 20-cycle runs of the channel bench (extracted core, 50 nA, code 32, one
+thread) on a shared machine, 2026-12-23; the iterations are the steadier figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - corner
+     - step cap
+     - CPU s a cycle
+     - accepted a cycle
+     - rejected a cycle
+     - iterations a cycle
+   * - top plates on the start phases (commit 9192256)
+     - typical
+     - 5 ns
+     - 3.94
+     - 633
+     - 210
+     - 2936
+   * - the stall's fix (commit decc3c1)
+     - typical
+     - none
+     - 3.14
+     - 570
+     - 177
+     - 2614
+   * - top plates on the start phases (commit 9192256)
+     - slow
+     - 5 ns
+     - 5.02
+     - 626
+     - 200
+     - 2907
+   * - the stall's fix (commit decc3c1)
+     - slow
+     - none
+     - 4.07
+     - 575
+     - 178
+     - 2661
+
+The counted cycles of the residue-corrected benches were chosen from their measured precision. Over windows of N
+cycles of a 200-cycle channel run at 50 nA (typical and slow, 2026-12-23) the corrected density spread by 0.014 %FS
+at N = 16 and 0.010 %FS at N = 32 (one standard deviation), so the agreement bench counts 32 cycles in place of 100.
+At 2 nA a one comes every 46 to 51 cycles, so the dark bench counts 64 cycles in place of 100, and windows of 40 to
+100 cycles of one fast run read the same density within 0.02 %FS. The trim search counts 16 cycles after a settle of
+10 in two runs (doc/notes/trim_search.rst). The rows' own counts are kept: the channel bench and the trim checks
+count 200 cycles after a settle of 16.
+
+In the clean-clone CI run of decc3c1 (2026-12-23) the channel bench took 765 s at typical (3.54 s a cycle), 1,090 s at
+slow (5.05 s) and 760 s at fast, with up to 13 ngspice runs on 8 cores for its first 25 minutes. CI took 37 minutes
+of wall time and 222 minutes of CPU, against 52 minutes and 298 minutes for commit ad00a6b. The budget of 1.9 s a cycle
+and 180 minutes of CPU are still missed, and run_time stays in the pending list. What is left is the cost of the edges
+themselves at about 2,600 Newton iterations a cycle on about 200 PSP transistors.

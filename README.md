@@ -266,8 +266,8 @@ decim_chan_unreset.patch (chan without a reset value).
 The clean-clone `.ci/run` of commit decc3c1 on 2026-12-23 took 37 minutes of wall time on 8 cores and 222 minutes
 of CPU (user and system, from `times` at its end), against 30 minutes and 180 minutes. A `make crossings` run shared
 the machine for its first 25 minutes, so the wall time is an upper bound. Both figures are missed and stand in the
-pending list (run_time). On a machine with 2 cores the same CPU comes to about 111 minutes of wall time, close to the
-120 minutes after which CI lands nothing.
+pending list (run_time). On a machine with 2 cores the same CPU would take at least 111 minutes of wall time, close
+to the 120 minutes after which CI lands nothing. No CI run pinned to two cores was made.
 
 The CPU of each bench, added over its corners and samples, in that run:
 
