@@ -91,3 +91,9 @@ Next
 The cause must be found in the channel itself: a node with too little capacitance, or a device whose charge is not
 smooth, in the path that settles after a transfer. The run-time redesign of the channel changes that path, and the
 stall stays in the pending list until no run needs a second try.
+
+Later
+-----
+
+The cause was found at the DAC's delayed phase edges, not at the photodiode (doc/notes/timestep_stall.rst). The
+second try is gone: a run that stalls now fails its bench.
