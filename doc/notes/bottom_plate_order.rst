@@ -54,3 +54,55 @@ a packet. The old order already met that in this bench, where a scratch run of t
 vin held by a probe) had read 87.365 and 86.826 fC, a shift of 0.62%. That deck is not in the project, and the cause
 of the difference between the two benches was not looked for. The trim checks at 3.0 and 3.6 V (``make crossings``,
 doc/crossings.rst) show the supply's effect in the whole channel.
+
+Trim checks at the supply ends
+------------------------------
+
+The trim command was run at 3.0 and 3.6 V and 27 C for each process corner, with the code chosen at 3.3 V, by
+``signoff sim crossings/dhow_crossings.toml trim`` at the six supply ends of that configuration on commit 2781fa7
+(2026-12-23, extracted core, the circuits of the CI run of decc3c1). It was not run through ``make crossings``, so
+doc/crossings.rst does not hold it yet. Every check met its 2 %FS limit, and no run stalled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - avdd (V)
+     - code
+     - error at 10 nA, plain / corrected (%FS)
+     - error at 90 nA, plain / corrected (%FS)
+   * - tt
+     - 3.0
+     - 31
+     - 0 / +0.024
+     - 0.5 / -0.382
+   * - tt
+     - 3.6
+     - 31
+     - 0 / +0.040
+     - 0.5 / -0.219
+   * - ss (wcs passives)
+     - 3.0
+     - 23
+     - 0 / +0.045
+     - 0.5 / -0.250
+   * - ss (wcs passives)
+     - 3.6
+     - 23
+     - 0 / +0.065
+     - 0 / -0.060
+   * - ff (bcs passives)
+     - 3.0
+     - 40
+     - 0 / +0.014
+     - 0.5 / -0.390
+   * - ff (bcs passives)
+     - 3.6
+     - 40
+     - 0 / +0.029
+     - 0.5 / -0.237
+
+In the whole channel the corrected error at 90 nA still moves by 0.15 to 0.19 %FS from 3.0 to 3.6 V, about 0.2% of
+gain, where the packet_supply bench reads 0.006%. The rest of the channel (the OTA's settling and offset, the
+comparator's kick-back, the top-plate switches' charge into a virtual ground rather than a held node) carries that
+supply dependence; which of them does was not run here.
