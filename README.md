@@ -70,8 +70,9 @@ falling to the strobe (14.7 ns at typical to 14.9 ns at slow). In the dark_recov
 Crossings of the corners (ff at 105 C and 3.0 V, ss at -40 C and 3.6 V, ss transistors with bcs passives, ff with wcs)
 were run once outside CI by `make crossings` on commit ff37499, before the changes of the DAC, with the drawn core.
 Every block's shortest bench met every limit there (doc/crossings.rst). `make crossings` now also runs the trim at
-3.0 and 3.6 V and 27 C for each process corner with the code chosen at 3.3 V; that has not been run yet and stands in
-the pending list.
+3.0 and 3.6 V and 27 C for each process corner with the code chosen at 3.3 V. Those twelve checks were run on their
+own through `signoff sim` of the crossings configuration (commit 2781fa7) and met 2 %FS everywhere, with at most
+0.5 %FS by the plain count (doc/notes/bottom_plate_order.rst); a whole `make crossings` run is still to be made.
 
 ## Drawn core
 
