@@ -47,8 +47,8 @@ XMp2_p p2 p2_slow avdd avdd sg13_hv_pmos w=4u l=0.45u
 XMp2_n p2 p2_slow vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Delay the comparator strobe from p1
-* A weak first stage moves the comparator's reset about 5 ns after p1 falls and 5 ns before p2 rises, so its
-* kick-back on vcm comes after the top plates have left vcm
+* A weak first stage puts the comparator's reset about 5 ns after p1 falls and 4 to 6 ns before p2 rises, so its
+* kick-back on out and vcm lands at the start of p2 and settles about 440 ns before the top plates open
 XMstrobe_b_p strobe_b p1 avdd avdd sg13_hv_pmos w=0.5u l=8u
 XMstrobe_b_n strobe_b p1 vss vss sg13_hv_nmos w=0.5u l=8u
 XMstrobe_p strobe strobe_b avdd avdd sg13_hv_pmos w=2u l=0.45u
@@ -56,7 +56,7 @@ XMstrobe_n strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Steer the top plates into vin on a one: tinb = NAND(p2_start, bit), tin its inverse
 * The top-plate logic takes the phases before their delay stages, so at the end of each phase the top plates
-* open about 10 ns before the bottom plates and no bottom-plate edge reaches vin or a floating top plate
+* open about 30 ns before the bottom plates and no bottom-plate edge reaches vin or a floating top plate
 XMtinb_pa tinb p2_start avdd avdd sg13_hv_pmos w=1u l=0.45u
 XMtinb_pb tinb bit avdd avdd sg13_hv_pmos w=1u l=0.45u
 XMtinb_na tinb p2_start tin_mid vss sg13_hv_nmos w=1u l=0.45u
