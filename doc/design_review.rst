@@ -207,9 +207,10 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
        scratch run of the review, schematic core), and the gain moved with avdd, which a trim at 3.3 V cannot follow.
      - moderate
      - The top-plate logic takes p1_start and p2_start, before the delay stages, so the top plates open about 30 ns
-       before the bottom plates at the end of each phase (27.5 ns least, ss at -40 C and 3.6 V). The packet_supply
-       bench reads 99.000 fC a cycle at 3.0 V and 98.988 fC at 3.6 V, a shift of 0.012% (typical, extracted core,
-       ``signoff sim`` of 2026-12-23; 0.022% with the old order in the same bench). doc/notes/bottom_plate_order.rst.
+       before the bottom plates at the end of each phase (26.9 ns least, fast, CI run of decc3c1). The packet_supply
+       bench reads 98.994 fC a cycle at 3.0 V and 98.988 fC at 3.6 V, a shift of 0.006% (typical, extracted core,
+       CI run of decc3c1; 0.022% with the old order in the same bench, ``signoff sim`` of 2026-12-23).
+       doc/notes/bottom_plate_order.rst.
      - Rows packet_supply_shift (at most 0.2%, typical) and dac_top_lead (at least 1 ns, every corner); the trim
        checks at 3.0 and 3.6 V in ``make crossings`` (doc/crossings.rst).
    * - P1

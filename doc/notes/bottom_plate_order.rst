@@ -7,8 +7,10 @@ and its channel charge went through the packet into vin, or onto a top plate tha
 grows with avdd, so the packet moved with the supply, which a trim chosen at 3.3 V cannot follow.
 
 The top-plate logic now takes p1_start and p2_start, the phases before their delay stages. The falling edges of the
-delay stages are the slow ones, so at the end of each phase the top plates open about 34 ns before the bottom plates
-(dac bench, top_lead_ns: 27.5 ns at ss, -40 C and 3.6 V, the least of the runs of the change's review). At the
+delay stages are the slow ones, so at the end of each phase the top plates open about 30 ns before the bottom plates
+(dac bench, top_lead_ns: 27.8 ns at typical, 30.0 ns at slow and 26.9 ns at fast in the CI run of decc3c1, with the
+phase delays of the stall's fix; the review of the change read 27.5 ns at ss, -40 C and 3.6 V on the delays before
+that fix). At the
 start of each phase the top plates close while the bottom plate is still held by the last phase's switch (for
 about 2 ns at fast), and only then does the new phase drive it. The non-overlap of p1 and p2 and the comparator
 strobe, which still follow p1, are unchanged, so the comparator's reset now comes about 5 ns after the top plates
@@ -48,12 +50,17 @@ typical, 2026-12-23.
      - 99.000
      - 98.988
      - 0.012%
+   * - top plates open first, phase delays of the stall's fix (commit decc3c1, CI run)
+     - extracted
+     - 98.994
+     - 98.988
+     - 0.006%
 
 The row packet_supply_shift of signoff/dhow_column.toml holds the shift on the extracted core at typical to 0.2% of
 a packet. The old order already met that in this bench, where a scratch run of the design review (schematic core,
 vin held by a probe) had read 87.365 and 86.826 fC, a shift of 0.62%. That deck is not in the project, and the cause
-of the difference between the two benches was not looked for. The trim checks at 3.0 and 3.6 V (``make crossings``,
-doc/crossings.rst) show the supply's effect in the whole channel.
+of the difference between the two benches was not looked for. The trim checks at 3.0 and 3.6 V below show the supply's
+effect in the whole channel.
 
 Trim checks at the supply ends
 ------------------------------

@@ -11,8 +11,10 @@ Two techniques set the channel apart. Every photodiode that is off is held at vc
 newly selected one is already at the virtual-ground voltage and the off select switches see only the OTA offset.
 The DAC's bottom plates alone see vref, and its top plates fire every cycle, into vin on a one and back into vcm on a
 zero, so vref delivers one packet per cycle whatever the bit. At the end of each phase the top plates open about 30 ns
-before the bottom plates, so no bottom-plate switch's charge reaches vin and the packet holds within 0.012% from 3.0
-to 3.6 V (packet_supply bench, typical, extracted core, 2026-12-23).
+before the bottom plates, so no bottom-plate switch's charge reaches vin and the packet holds within 0.006% from 3.0
+to 3.6 V (packet_supply bench with vin held by a probe, typical, extracted core, CI run of decc3c1 on 2026-12-23).
+In the whole channel the error at 90 nA still moves by about 0.2 %FS across the supply
+(doc/notes/bottom_plate_order.rst).
 
 ```
  pd0..pd3 --> MUX --> vin --+-- OTA -- out --> COMPARATOR --> bit --> LEVEL SHIFTERS (x5) --> bit_l, clk_l,
