@@ -50,7 +50,8 @@ def main():
     # Compare the densities
     predicted = model_density(fitted.loop(PHOTOCURRENT))
     report(f"channel run took {channel.cpu:.0f} s of CPU at a {channel.step_cap_ns:g} ns step cap")
-    print(f"packet = {fitted.packet.packet:.6g}")
+    print(f"packet = {fitted.packet_charge:.6g}")
+    print(f"offset_charge = {fitted.offset_charge:.6g}")
     print(f"density_transistors = {measured:.6g}")
     print(f"density_model = {predicted:.6g}")
     print(f"step_cap_ns = {channel.step_cap_ns:g}")

@@ -17,12 +17,13 @@ from model.loop import Loop
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-DECKS = ("ota", "model_swing", "model_packet", "model_comparator", "model_noise")
+DECKS = ("ota", "model_swing", "model_packet", "model_charge", "model_comparator", "model_noise")
 STEP_CAP = re.compile(r"(?m)^(\s*tran\s+\S+\s+\S+\s+0\s+)5n\s*$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 PACKET_CURRENT = 50e-9
 PACKET_SETTLE_CYCLES = 3
+SETTLED_CHARGE = 1e-3
 VREF = 1.2
 SETTLE_FROM, SETTLE_TO = 0.1, 0.01
 JITTER = 50e-12
@@ -207,6 +208,8 @@ class Fit:
     swing: Swing
     comparator_offset_mv: float
     comparator_memory_mv: float
+    charge_one_fc: float
+    charge_zero_fc: float
     top_noise_v2: float
     probe_capacitance_ff: float
     cint_noise_v2: float
@@ -215,14 +218,24 @@ class Fit:
     jitter_s: float = JITTER
 
     @property
+    def packet_charge(self):
+        """The packet in IFS*T: a one's charge into the held vin less a zero's"""
+        return (self.charge_one_fc - self.charge_zero_fc) * 1e-15 / (theory.FULL_SCALE * theory.PERIOD)
+
+    @property
+    def offset_charge(self):
+        """The charge of a zero in IFS*T, moved by the switches every cycle whatever the bit"""
+        return self.charge_zero_fc * 1e-15 / (theory.FULL_SCALE * theory.PERIOD)
+
+    @property
     def cint_f(self):
         """Cint = Q/step"""
-        return self.packet.packet * theory.FULL_SCALE * theory.PERIOD / self.packet.step_v
+        return self.packet_charge * theory.FULL_SCALE * theory.PERIOD / self.packet.step_v
 
     @property
     def cdac_f(self):
         """Cdac = Q/vref, the bottom plates swinging from vss to vref"""
-        return self.packet.packet * theory.FULL_SCALE * theory.PERIOD / VREF
+        return self.packet_charge * theory.FULL_SCALE * theory.PERIOD / VREF
 
     @property
     def leak(self):
@@ -250,16 +263,20 @@ class Fit:
         return self.ktc_charge_power + shot + thermal + theory.jitter_charge_power(current, self.jitter_s)
 
     def leak_profile(self):
-        """(u, p(u)) with p = 1 - (Cdac/Cint)/A(out) along the open-loop transfer, out = vcm + u*step."""
+        """(u, p(u)) with p = 1 - (Cdac/Cint)/A(out) along the open-loop transfer, out = vcm + u*step.
+
+        Where the gain falls under Cdac/Cint, at the ends of the swing, p is held at 0 rather than turning negative.
+        """
         u = (self.swing.out_v - 1.3) / self.packet.step_v
         ratio = self.cdac_f / self.cint_f
         gain = np.maximum(self.swing.gain, 1e-3)
-        return u, 1 - ratio / gain
+        return u, np.clip(1 - ratio / gain, 0.0, 1.0)
 
     def loop(self, current=50e-9):
         nominal = theory.FULL_SCALE * theory.PERIOD
-        return Loop(packet=self.packet.packet, leak=self.leak,
+        return Loop(packet=self.packet_charge, leak=self.leak,
                     offset=self.comparator_offset_mv * 1e-3 / self.packet.step_v,
+                    charge=self.offset_charge,
                     noise=math.sqrt(self.noise_charge_power(current)) / nominal,
                     low=(self.swing.out_low_v - 1.3) / self.packet.step_v,
                     high=(self.swing.out_high_v - 1.3) / self.packet.step_v,
@@ -274,7 +291,11 @@ class Fit:
             "ota_offset_mv": self.swing.offset_mv,
             "out_low_v": self.swing.out_low_v,
             "out_high_v": self.swing.out_high_v,
-            "packet": self.packet.packet,
+            "packet": self.packet_charge,
+            "offset_charge": self.offset_charge,
+            "charge_one_fc": self.charge_one_fc,
+            "charge_zero_fc": self.charge_zero_fc,
+            "packet_at_50na": self.packet.packet,
             "packet_step_v": self.packet.step_v,
             "slew_v_per_us": self.packet.slew_v_per_us,
             "settling_ns": self.packet.settling_ns,
@@ -315,7 +336,7 @@ def fit(folder, runs=None):
         simulate(folder, runs, jobs=BLOCK_JOBS)
     report("block runs took " + ", ".join(f"{run.name} {run.cpu:.0f} s" for run in runs if run.name in DECKS) + " of CPU")
     logs = {name: printed((folder / f"{name}.log").read_text(errors="replace")) for name in DECKS}
-    ota, noise = logs["ota"], logs["model_noise"]
+    ota, noise, charge = logs["ota"], logs["model_noise"], logs["model_charge"]
     try:
         packet = fit_packet(load_waveforms(folder / "packet.data"))
         swing = fit_swing(load_waveforms(folder / "swing.data", first="v-sweep"))
@@ -324,12 +345,17 @@ def fit(folder, runs=None):
         raise FitError(str(error)) from None
     if figure(ota, "failed_measures", "the ota bench") != 0:
         raise FitError("the ota bench reports failed measures")
+    unsettled = max(figure(charge, "settle_one_fc", "the charge bench"), figure(charge, "settle_zero_fc", "the charge bench"))
+    if unsettled > SETTLED_CHARGE * abs(figure(charge, "charge_one_fc", "the charge bench")):
+        raise FitError(f"the held charge still moves {unsettled:.3g} fC from one cycle to the next")
     return Fit(corner=os.environ.get("SIGNOFF_CORNER", "unknown"),
                temp_c=float(environment("SIGNOFF_TEMP")), vdd=float(environment("SIGNOFF_VDD")),
                gain_db=figure(ota, "gain_db_reset", "the ota bench"),
                unity_mhz=figure(ota, "unity_mhz_one", "the ota bench"),
                phase_margin_deg=figure(ota, "phase_margin_deg", "the ota bench"),
                packet=packet, swing=swing, comparator_offset_mv=offset, comparator_memory_mv=memory,
+               charge_one_fc=figure(charge, "charge_one_fc", "the charge bench"),
+               charge_zero_fc=figure(charge, "charge_zero_fc", "the charge bench"),
                top_noise_v2=figure(noise, "top_noise_v2", "the noise bench"),
                probe_capacitance_ff=figure(noise, "probe_capacitance_ff", "the noise bench"),
                cint_noise_v2=figure(noise, "cint_noise_v2", "the noise bench"),

@@ -8,10 +8,10 @@ import pytest
 from dhow.density import MeasureError
 from model import theory
 from model.decimator import sinc2
-from model.fit import FitError, Swing, deck_text, fit_comparator, fit_packet, fit_swing, printed
+from model.fit import Fit, FitError, Packet, Swing, deck_text, fit_comparator, fit_packet, fit_swing, printed
 from model.loop import Loop
 from model.spectrum import linear_sqnr_db, powers, sndr_db, tone
-from model.__main__ import bit_true_records, TONE_BIN
+from model.__main__ import bit_true_records, over_range_recovery, quantization_rms, write_records, PHASES, TONE_BIN
 
 
 # Analytic SQNR and the linear path
@@ -109,8 +109,69 @@ def test_bit_true_sndr_of_an_ideal_loop():
     assert 53 < sndr_db(bit_true_records(Loop()), TONE_BIN) < 56
 
 
+def test_bit_true_quantization_sits_under_the_linear_estimate():
+    print("running the ideal loop for the budget's quantization term")
+    bit_true, linear = quantization_rms()
+    assert linear == pytest.approx(theory.sine_rms() / 10 ** (47.8 / 20), rel=0.02)
+    assert 53 < 20 * math.log10(theory.sine_rms() / bit_true) < 56
+
+
+def test_over_range_recovery_of_a_railed_loop():
+    assert 6 <= over_range_recovery(Loop(low=-4.5, high=4.8)) <= 9
+
+
+def test_over_range_recovery_of_a_loop_that_never_returns_fails():
+    with pytest.raises(ValueError):
+        over_range_recovery(Loop(packet=0.4, low=-4.5, high=4.8))
+
+
+def test_records_are_written_a_column_a_phase(tmp_path):
+    records = [np.arange(5) + 10 * index for index in range(len(PHASES))]
+    write_records(tmp_path / "records.csv", records)
+    read = np.loadtxt(tmp_path / "records.csv", delimiter=",", skiprows=1)
+    assert read.shape == (5, len(PHASES)) and read[3, 2] == 23
+
+
 def test_leakage_lowers_the_bit_true_sndr():
     assert sndr_db(bit_true_records(Loop(leak=0.9)), TONE_BIN) < sndr_db(bit_true_records(Loop()), TONE_BIN) - 3
+
+
+def test_offset_charge_shifts_the_density():
+    assert Loop(charge=0.01).run(np.full(20000, 50e-9)).mean() == pytest.approx(0.49, abs=2e-4)
+
+
+def fitted_loop(charge_zero_fc=0.0):
+    """A fit whose open-loop gain falls to nothing at both ends of out's swing, as the OTA's does."""
+    out = np.linspace(0.3, 3.0, 271)
+    gain = 3e3 * np.clip(np.minimum(out - 0.3, 3.0 - out) / 0.3, 0, 1)
+    fitted = Fit(corner="typical", temp_c=27, vdd=3.3, gain_db=70, unity_mhz=20, phase_margin_deg=65,
+                 packet=Packet(packet=1.0, step_v=0.36, slew_v_per_us=20, settling_ns=5, p2_ns=450),
+                 swing=Swing(offset_mv=0.1, out_low_v=0.3, out_high_v=3.0, out_v=out, gain=gain),
+                 comparator_offset_mv=0.2, comparator_memory_mv=0.0,
+                 charge_one_fc=97.66 + charge_zero_fc, charge_zero_fc=charge_zero_fc,
+                 top_noise_v2=0, probe_capacitance_ff=1, cint_noise_v2=0, dark_current_a=0, photodiode_conductance_s=0)
+    return fitted.loop()
+
+
+def test_fitted_leak_stays_between_0_and_1():
+    states, leaks = fitted_loop().profile
+    assert leaks.min() == 0 and leaks.max() < 1
+
+
+@pytest.mark.parametrize("current", [120e-9, 400e-9])
+def test_over_range_reads_full_scale(current):
+    assert fitted_loop().run(np.full(2000, current))[10:].mean() == 1
+
+
+def test_negative_current_reads_zero():
+    assert fitted_loop().run(np.full(2000, -10e-9))[10:].mean() == 0
+
+
+def test_packet_and_offset_from_the_held_charges():
+    loop = fitted_loop(charge_zero_fc=0.9766)
+    assert loop.packet == pytest.approx(1.0, rel=1e-3)
+    assert loop.charge == pytest.approx(0.01, rel=1e-3)
+    assert loop.run(np.full(20000, 50e-9)).mean() == pytest.approx(0.49, abs=5e-4)
 
 
 # Spectrum
