@@ -47,8 +47,9 @@ XMp2_p p2 p2_slow avdd avdd sg13_hv_pmos w=4u l=0.45u
 XMp2_n p2 p2_slow vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Delay the comparator strobe from p1
-* A weak first stage puts the comparator's reset about 5 ns after p1 falls and 4 to 6 ns before p2 rises, so its
-* kick-back on out and vcm lands at the start of p2 and settles about 440 ns before the top plates open
+* The weak first stage resets the comparator 4 to 6 ns before p2 rises, so its kick-back on out and vcm lands in p2
+* and settles for about 450 ns before the top plates open, and the decision comes about 15 ns after p2 falls
+* (dac bench, every corner, 2026-12-24)
 XMstrobe_b_p strobe_b p1 avdd avdd sg13_hv_pmos w=0.5u l=8u
 XMstrobe_b_n strobe_b p1 vss vss sg13_hv_nmos w=0.5u l=8u
 XMstrobe_p strobe strobe_b avdd avdd sg13_hv_pmos w=2u l=0.45u
@@ -99,6 +100,8 @@ Cw_tin tin vss 5f
 Cw_tinb tinb vss 5f
 Cw_p1 p1 vss 10f
 Cw_p2 p2 vss 10f
+Cw_p1_start p1_start vss 5f
+Cw_p2_start p2_start vss 5f
 Cw_strobe strobe vss 5f
 Cw_resetb resetb vss 5f
 
