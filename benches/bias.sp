@@ -48,6 +48,14 @@ set reference_value = $&reference
 
 * Run both starts
 tran 10n 60u 0 20n
+
+* Write the starts for the datasheet's plot
+let ramp_ua = i(vsense_ramp)*1e6
+let settled_ua = i(vsense_settled)*1e6
+let supply_v = v(avdd_ramp)
+set wr_singlescale
+set wr_vecnames
+wrdata bias_startup.data ramp_ua settled_ua supply_v
 let reference = $reference_value
 let end_us = 60
 

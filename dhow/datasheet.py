@@ -35,6 +35,14 @@ SOURCES = {
     "model": "the bit-true model fitted to block runs at that corner (integrator core extracted)",
     "model and extracted": "the model against a transistor run with the extracted core",
 }
+# Signed errors of the plain count and of the residue-corrected density: (row, bench, plain, corrected or None)
+SIGNED = {
+    "channel_error_untrimmed": ("channel", "signed_error_pct", None),
+    "density_error_10na": ("trim", "signed_error_10na_pct", "signed_error_corrected_10na_pct"),
+    "density_error_90na": ("trim", "signed_error_90na_pct", "signed_error_corrected_90na_pct"),
+}
+STATES = ("p1", "zero", "one", "reset")
+NOMINAL_PACKET = 100e-9 * 976.6e-9
 
 
 class DatasheetError(RuntimeError):
@@ -69,56 +77,152 @@ def read_figures(path):
     return {name: float(value) for name, value in FIGURE.findall(path.read_text(errors="replace"))}
 
 
-def cell(values, row, corner):
+def significant(value, digits=3):
+    """value to at most digits significant figures, without trailing zeros past them."""
+    return f"{value:.{digits}g}"
+
+
+def cell(values, row, corner, logs=None):
+    """The row's figure at corner; an error row gives the signed plain count and the corrected density beside it."""
     value = values.get((row, corner))
-    return "" if value is None else f"{value:.4g}"
+    if value is None:
+        return ""
+    if logs is None or row not in SIGNED:
+        return significant(value)
+    bench, plain, corrected = SIGNED[row]
+    figures = logs[bench][corner]
+    if corrected is None:
+        ideal = 0.5
+        return f"{figures[plain]:+.1f} ({(figures['density_corrected'] - ideal) * 100:+.2f})"
+    return f"{figures[plain]:+.1f} ({figures[corrected]:+.2f})"
 
 
-def over_range_recovery(figures, current=50e-9, full_scale=100e-9):
-    """Cycles for the railed integrator to come back within one packet of vcm: (u_high - 1)/(1 - I/IFS)."""
-    high = (figures["out_high_v"] - 1.3) / figures["packet_step_v"]
-    return math.ceil((high - 1) / (1 - current / full_scale))
+def model_against_trim(model, trim):
+    """[(current, transistors, model)]: corrected densities of the trim checks, and the model's (x - q)/P at the code.
+
+    The model is fitted at the mid code; its packet is scaled to the checked code by the nominal trim step.
+    """
+    from dhow.trim import MID_CODE, packet_in_steps
+
+    packet = model["packet"] * packet_in_steps(int(trim["code"])) / packet_in_steps(MID_CODE)
+    rows = []
+    for amperes, label in ((10e-9, "10na"), (90e-9, "90na")):
+        predicted = (amperes / 100e-9 - model["offset_charge"]) / packet
+        rows.append((amperes, trim[f"density_corrected_{label}"], predicted))
+    return rows
 
 
-def error_plot(values, path):
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
-    # Plot the errors at each corner
-    rows = [("channel_error_untrimmed", "50 nA, mid code"), ("density_error_10na", "10 nA, trimmed"),
-            ("density_error_90na", "90 nA, trimmed"), ("dark_error", "2 nA, dark")]
-    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
-    width = 0.25
-    for index, corner in enumerate(CORNERS):
-        heights = [values.get((row, corner), np.nan) for row, _ in rows]
-        axes.bar(np.arange(len(rows)) + (index - 1) * width, heights, width, label=corner)
-    axes.axhline(2, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xticks(np.arange(len(rows)), [label for _, label in rows])
-    axes.set_ylabel("|error| (%FS)")
-    axes.legend(frameon=False)
+
+def read_columns(path):
+    """{name: array} of a wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no data file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise DatasheetError(f"{path} holds {len(lines)} lines")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise DatasheetError(f"{path} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise DatasheetError(f"{path} has {len(names)} names and rows of another length")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def error_plot(logs, values, path):
+    plt = pyplot()
+
+    # Plot the trimmed errors against current
+    figure, (trimmed, untrimmed) = plt.subplots(1, 2, figsize=(7, 3), dpi=100, gridspec_kw={"width_ratios": [2, 1]})
+    currents = (10, 90)
+    for corner in CORNERS:
+        trim = logs["trim"][corner]
+        corrected = [trim["signed_error_corrected_10na_pct"], trim["signed_error_corrected_90na_pct"]]
+        plain = [trim["signed_error_10na_pct"], trim["signed_error_90na_pct"]]
+        line, = trimmed.plot(currents, corrected, marker="o", label=f"{corner}, code {trim['code']:.0f}")
+        trimmed.plot(currents, plain, marker="x", linestyle="none", color=line.get_color())
+    for limit in (-2, 2):
+        trimmed.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    trimmed.set_xlabel("photocurrent (nA)")
+    trimmed.set_ylabel("density error (%FS)")
+    trimmed.set_title("after trim: corrected (o), 200-cycle count (x)", fontsize=8)
+    trimmed.legend(frameon=False, fontsize=7)
+
+    # Plot the untrimmed error against its own limit
+    errors = [logs["channel"][corner]["signed_error_pct"] for corner in CORNERS]
+    untrimmed.bar(range(len(CORNERS)), errors, color=["C0", "C1", "C2"])
+    for limit in (-7, 7):
+        untrimmed.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    untrimmed.set_xticks(range(len(CORNERS)), CORNERS)
+    untrimmed.set_title("50 nA, mid code, untrimmed", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
 
 
-def spectrum_plot(figures, path, codes=1024, frequency_bin=67):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def loop_plot(loops, worst, path):
+    """Gain and phase of the integrator loop in every switch state at the corner of the smallest margin."""
+    plt = pyplot()
+    columns = loops[worst]
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
+    frequency = columns["frequency"]
+    for state in STATES:
+        gain.semilogx(frequency, columns[f"loop_db_{state}"], linewidth=0.8, label=state)
+        phase.semilogx(frequency, columns[f"loop_phase_{state}"], linewidth=0.8)
+    gain.axhline(0, color="grey", linewidth=0.6)
+    phase.axhline(-180, color="grey", linewidth=0.6)
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title(f"integrator loop at the {worst} corner", fontsize=8)
+    gain.legend(frameon=False, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
-    from model.__main__ import bit_true_records
-    from model.loop import Loop
 
-    # Rebuild the loop from the printed fit
-    loop = Loop(packet=figures["packet"], leak=figures["leak"],
-                offset=figures["comparator_offset_mv"] * 1e-3 / figures["packet_step_v"],
-                low=(figures["out_low_v"] - 1.3) / figures["packet_step_v"],
-                high=(figures["out_high_v"] - 1.3) / figures["packet_step_v"])
-    record = bit_true_records(loop, codes, frequency_bin, phases=(0,))[0]
+def bias_plot(starts, path):
+    """Reference current through the 10 us supply ramp at each corner."""
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    for corner in CORNERS:
+        columns = starts[corner]
+        axes.plot(columns["time"] * 1e6, columns["ramp_ua"], linewidth=0.8, label=corner)
+    axes.set_xlabel("time from the start of the ramp (us)")
+    axes.set_ylabel("reference current (uA)")
+    axes.legend(frameon=False, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def read_record(path, phase=0):
+    """The codes of one start phase from the model's records file."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no records file {path}")
+    header = path.read_text().splitlines()[0].split(",")
+    if f"phase{phase}" not in header:
+        raise DatasheetError(f"{path} holds no record of phase {phase}")
+    try:
+        return np.loadtxt(path, delimiter=",", skiprows=1)[:, header.index(f"phase{phase}")]
+    except ValueError:
+        raise DatasheetError(f"{path} holds a line that is not codes") from None
+
+
+def spectrum_plot(record, path, frequency_bin=67):
+    plt = pyplot()
     spectrum = np.abs(np.fft.rfft((record - record.mean()) / 4096)) ** 2
     spectrum_db = 10 * np.log10(np.maximum(spectrum / spectrum[frequency_bin], 1e-20))
-    frequency = np.arange(len(spectrum)) * 16e3 / codes
+    frequency = np.arange(len(spectrum)) * 16e3 / len(record)
 
     figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
     axes.plot(frequency[1:] / 1e3, spectrum_db[1:], linewidth=0.7)
@@ -130,42 +234,74 @@ def spectrum_plot(figures, path, codes=1024, frequency_bin=67):
     plt.close(figure)
 
 
+def corner_logs(spec, bench):
+    return {corner: read_figures(spec / bench / corner / "command.log") for corner in CORNERS}
+
+
 def write(run, name, output):
     spec = Path(run) / "spec"
     values = read_values(spec / "values.csv")
-    model = {corner: read_figures(spec / "model" / corner / "command.log") for corner in CORNERS}
+    logs = {bench: corner_logs(spec, bench) for bench in ("channel", "trim", "model", "ota")}
+    model = logs["model"]
     flow = read_figures(spec / "flow" / "typical" / "command.log")
     worst = min(CORNERS, key=lambda corner: model[corner]["sndr_db"])
+    margin = min(CORNERS, key=lambda corner: logs["ota"][corner]["phase_margin_deg"])
     doc = output.parent
     print(f"datasheet: {len(values)} values from {spec}", file=sys.stderr)
 
     # Draw the plots
-    error_plot(values, doc / "datasheet_error.png")
-    spectrum_plot(model[worst], doc / "datasheet_spectrum.png")
+    error_plot(logs, values, doc / "datasheet_error.png")
+    loops = {corner: read_columns(spec / "ota" / corner / "ota_loop.data") for corner in CORNERS}
+    loop_plot(loops, margin, doc / "datasheet_loop.png")
+    bias_plot({corner: read_columns(spec / "bias" / corner / "bias_startup.data") for corner in CORNERS},
+              doc / "datasheet_bias.png")
+    spectrum_plot(read_record(spec / "model" / worst / "records.csv"), doc / "datasheet_spectrum.png")
 
+    # Write the characteristics
     lines = [TEXT_HEAD.format(name=name)]
     lines.append("| characteristic | unit | limit | " + " | ".join(CORNERS) + " | source |")
     lines.append("|---|---|---|---|---|---|---|")
     for row, text, unit, limit, source in ROWS:
-        lines.append(f"| {text} | {unit} | {limit} | " + " | ".join(cell(values, row, corner) for corner in CORNERS) + f" | {source} |")
+        lines.append(f"| {text} | {unit} | {limit} | " + " | ".join(cell(values, row, corner, logs) for corner in CORNERS)
+                     + f" | {source} |")
     lines.append("")
+    lines.append(TEXT_ERRORS.format(name=name))
     lines.append("The corners are " + ", ".join(f"{corner} ({CONDITIONS[corner]})" for corner in CORNERS) + ". "
                  + " ".join(f"A figure marked {key} comes from {text}." for key, text in SOURCES.items()))
     lines.append("")
+    lines.append("![integrator loop gain and phase](datasheet_loop.png)")
+    lines.append("")
+    lines.append(TEXT_LOOP.format(corner=margin))
+    lines.append("![bias start-up](datasheet_bias.png)")
+    lines.append("")
+
+    # Write the model's figures
     lines.append("## Model")
     lines.append("")
     lines.append("The model is fitted at each corner to block runs of the integrator, the DAC, the comparator and the bias. "
-                 "Its noise figures are estimates from .noise, because ngspice has no periodic noise analysis.")
+                 "Its packet and offset charge come from the charge a cycle into a held virtual ground with forced bits, "
+                 "so no input current enters their fit. Its noise figures are estimates from .noise, because ngspice has "
+                 "no periodic noise analysis.")
     lines.append("")
     names = [("ota_gain_db", "OTA gain in reset", "dB"), ("ota_unity_mhz", "loop crossover in p2 with a one", "MHz"),
              ("slew_v_per_us", "slew rate of out", "V/us"), ("packet", "packet at mid code", "IFS*T"),
+             ("offset_charge", "offset charge a cycle", "IFS*T"), ("cint_ff", "Cint", "fF"),
              ("out_low_v", "lowest out, open loop", "V"), ("out_high_v", "highest out, open loop", "V"),
              ("comparator_offset_mv", "comparator offset", "mV"), ("ktc_charge_fc", "kT/C charge a cycle, estimate from .noise", "fC"),
              ("sndr_db", "SNDR of the bit-true model", "dB")]
     lines.append("| figure | unit | " + " | ".join(CORNERS) + " |")
     lines.append("|---|---|---|---|---|")
     for key, text, unit in names:
-        lines.append(f"| {text} | {unit} | " + " | ".join(f"{model[corner][key]:.4g}" for corner in CORNERS) + " |")
+        lines.append(f"| {text} | {unit} | " + " | ".join(significant(model[corner][key]) for corner in CORNERS) + " |")
+    lines.append("")
+    lines.append(TEXT_AGREEMENT)
+    lines.append("| corner | trim code | current | transistors | model | difference (%FS) |")
+    lines.append("|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        trim = logs["trim"][corner]
+        for amperes, measured, predicted in model_against_trim(model[corner], trim):
+            lines.append(f"| {corner} | {trim['code']:.0f} | {amperes * 1e9:.0f} nA | {measured:.4f} | {predicted:.4f} | "
+                         f"{(predicted - measured) * 100:+.2f} |")
     lines.append("")
     lines.append(f"Budget at the {worst} corner, input-referred in the 8 kHz band:")
     lines.append("")
@@ -175,12 +311,13 @@ def write(run, name, output):
         raise DatasheetError(f"the model run at {worst} printed no budget")
     lines.extend(f"- {line}" for line in budget)
     lines.append("")
-    lines.append(f"![SNDR spectrum](datasheet_spectrum.png)")
+    lines.append("![SNDR spectrum](datasheet_spectrum.png)")
     lines.append("")
-    lines.append(f"The spectrum is of one record (start phase 0) of the model rebuilt from the fit at the {worst} corner, "
-                 "with the leakage at vcm and without noise.")
+    lines.append(f"The spectrum is the record of start phase 0 that the model bench ran at the {worst} corner for its "
+                 f"SNDR ({significant(model[worst]['sndr_db_phase0'])} dB for this record alone), with its noise and "
+                 "its leakage along the swing.")
     lines.append("")
-    recovery = {corner: over_range_recovery(model[corner]) for corner in CORNERS}
+    recovery = {corner: model[corner]["over_range_recovery_cycles"] for corner in CORNERS}
     lines.append(TEXT_USE.format(recovery=max(recovery.values()), worst=max(recovery, key=recovery.get)))
     lines.append(TEXT_AREA.format(area=flow["area_um2"], setup=min(flow["setup_slack_slow_ns"], flow["setup_slack_fast_ns"]),
                                   hold=min(flow["hold_slack_slow_ns"], flow["hold_slack_fast_ns"])))
@@ -242,7 +379,22 @@ an over-range input disturbs.
 
 ## Electrical characteristics
 
-![error over the corners](datasheet_error.png)
+![density errors over the corners](datasheet_error.png)
+"""
+
+TEXT_ERRORS = """An error row gives the signed error of the plain count over the counted cycles and, in parentheses, that of
+the residue-corrected density of the same run. The plain count of 200 cycles moves in steps of 0.5 %FS, so the
+corrected figure shows where inside that step the channel lies. Every figure comes from {name}.
+"""
+
+TEXT_LOOP = """The loop is measured as the channel closes it, with the photodiode and the multiplexer on vin, Cint and the
+packet in each switch state, the comparator on out and the bias from its own block. The plot shows the four switch
+states at the {corner} corner, where the margin is smallest.
+"""
+
+TEXT_AGREEMENT = """The model against the transistors at 10 and 90 nA, from the trim checks of the same run (residue-corrected
+densities, 200 counted cycles). The model is fitted at the mid code, and its packet is scaled to the checked code by
+the nominal trim step, so the difference also holds the trim weights' own error.
 """
 
 TEXT_USE = """## Trim

@@ -2,7 +2,9 @@
 
 import pytest
 
-from dhow.datasheet import DatasheetError, over_range_recovery, read_figures, read_values
+import numpy as np
+
+from dhow.datasheet import DatasheetError, cell, model_against_trim, read_columns, read_figures, read_record, read_values, significant
 
 CASES = "tests/cases/datasheet"
 
@@ -42,8 +44,47 @@ def test_figures_of_a_log(tmp_path):
         read_figures(tmp_path / "missing.log")
 
 
-@pytest.mark.parametrize("current, cycles", [(50e-9, 7), (90e-9, 32)])
-def test_over_range_recovery(current, cycles):
-    # out_high 2.8 V is 1.5 V over vcm, 4.2 packets of 0.357 V; 3.2 packets to lose at 0.5 or 0.1 a cycle
-    figures = {"out_high_v": 2.8, "packet_step_v": 1.5 / 4.2}
-    assert over_range_recovery(figures, current) == cycles
+def test_three_significant_figures_at_most():
+    assert significant(0.0881234) == "0.0881"
+    assert significant(54.6123) == "54.6"
+    assert significant(7.0) == "7"
+
+
+def test_error_cell_gives_the_count_and_the_corrected_error():
+    values = {("density_error_90na", "fast"): 0.5}
+    logs = {"trim": {"fast": {"signed_error_90na_pct": 0.5, "signed_error_corrected_90na_pct": 0.1834}}}
+    assert cell(values, "density_error_90na", "fast", logs) == "+0.5 (+0.18)"
+    assert cell(values, "density_error_90na", "slow", logs) == ""
+
+
+def test_untrimmed_cell_corrects_against_half_scale():
+    values = {("channel_error_untrimmed", "slow"): 4.5}
+    logs = {"channel": {"slow": {"signed_error_pct": -4.5, "density_corrected": 0.4561}}}
+    assert cell(values, "channel_error_untrimmed", "slow", logs) == "-4.5 (-4.39)"
+
+
+def test_model_packet_follows_the_trim_code():
+    # At the mid code the model reads (x - q)/P; at a code 10 steps above, P grows by 10 of 100.08 steps
+    model = {"packet": 1.0, "offset_charge": 0.001}
+    rows = model_against_trim(model, {"code": 32, "density_corrected_10na": 0.1, "density_corrected_90na": 0.9})
+    assert rows[0][2] == pytest.approx(0.099) and rows[1][2] == pytest.approx(0.899)
+    rows = model_against_trim(model, {"code": 42, "density_corrected_10na": 0.1, "density_corrected_90na": 0.9})
+    assert rows[1][2] == pytest.approx(0.899 * 100.08 / 110.08, rel=1e-3)
+
+
+def test_columns_of_a_wrdata_file(tmp_path):
+    (tmp_path / "loop.data").write_text(" frequency loop_db_p1\n 1.0e2 70.5\n 1.0e3 50.5\n")
+    columns = read_columns(tmp_path / "loop.data")
+    assert columns["loop_db_p1"][1] == 50.5
+    (tmp_path / "bad.data").write_text(" frequency loop_db_p1\n 1.0e2 70.5\n 1.0e3\n")
+    with pytest.raises(DatasheetError):
+        read_columns(tmp_path / "bad.data")
+    with pytest.raises(DatasheetError):
+        read_columns(tmp_path / "missing.data")
+
+
+def test_record_of_one_phase(tmp_path):
+    (tmp_path / "records.csv").write_text("phase0,phase90\n2048,2050\n2047,2049\n")
+    assert list(read_record(tmp_path / "records.csv")) == [2048, 2047]
+    with pytest.raises(DatasheetError):
+        read_record(tmp_path / "records.csv", phase=180)
