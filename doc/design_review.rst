@@ -260,3 +260,29 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
        log, so its block runs are reported as they start and end.
      - Each README command was run in its own fresh clone on 2026-12-23 (the long ones stopped after their first
        progress line).
+   * - R29
+     - The model set the leak to 1 - (Cdac/Cint)/A along out's swing, which reached -299 where the open-loop sweep
+       saturates, so an over-range input read as mid-scale (0.545 at 120 nA, 0.500 at 400 nA).
+     - moderate
+     - The leak is held between 0 and 1 in the fit and in the loop, and the state is clipped at the fitted swing. The
+       datasheet's over-range recovery now comes from the loop itself, railed at 150 nA and brought back to 50 nA.
+     - tests/test_model.py (density 1 at 120 and 400 nA, 0 at -10 nA, leak profile inside 0 to 1, recovery of a railed
+       loop); the unclipped profile reads 0.50 in the same tests.
+   * - R30
+     - The model's packet was fitted at 50 nA as a ratio to the input's step and the agreement row is taken at 50 nA,
+       so the row could not see an offset charge or a packet error.
+     - moderate
+     - The packet and the offset charge come from a block run without input current (benches/model_charge.sp): the
+       charge a cycle into a vin held by a probe, with Cint shorted and the bits forced, two cycles of zeros and two
+       of ones. The packet is a one's charge less a zero's, and the offset charge is a zero's. The residue fit at 50 nA
+       is still printed beside it (packet_at_50na). The datasheet prints the model against the trim checks at 10 and
+       90 nA.
+     - Row model_agreement, and the datasheet's table of the model against the trim checks.
+   * - R31
+     - The budget's quantization term was the linear white-noise estimate (47.7 dB allowed against 54.0 dB of the
+       bit-true loop), and the datasheet's spectrum was rebuilt without noise or the leak profile.
+     - minor
+     - The quantization term is the in-band error of the ideal bit-true loop through sinc2, with the linear estimate
+       printed beside it. The model bench writes its four records, and the datasheet plots the record of start phase
+       0 at the corner of the lowest SNDR.
+     - tests/test_model.py (the bit-true term within 53 to 56 dB, the linear one at 47.8 dB) and the model bench.
