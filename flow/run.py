@@ -1,6 +1,7 @@
 """Decimator flow"""
 
 import argparse
+import collections
 import os
 import re
 import shutil
@@ -20,8 +21,12 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 THREADS = 2
+RESET_PORT = "rst_n"
 FIGURES = ["violations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
-           "area_um2"]
+           "setup_slack_clock_slow_ns", "setup_slack_clock_fast_ns", "setup_slack_rst_n_slow_ns",
+           "setup_slack_rst_n_fast_ns", "unannotated_nets", "unconstrained_endpoints", "slew_violations",
+           "capacitance_violations", "fanout_violations", "area_um2"]
+TimingPath = collections.namedtuple("TimingPath", "start group slack")
 
 
 class FlowError(Exception):
@@ -54,24 +59,162 @@ def antenna_violations(log):
     return last_count(log, "[INFO ANT-0002]", r"\[INFO ANT-0002\] Found (\d+) net violations\.", "antenna count")
 
 
-def worst_slack(report):
-    """Worst slack of an OpenSTA path report, in ns."""
+def timing_paths(report):
+    """Start point, path group and slack in ns of each path in an OpenSTA path report."""
     if re.search(r"^No paths found\.", report, re.MULTILINE):
         raise FlowError("the timing report found no paths")
-    slacks = []
-    for line in report.splitlines():
-        if "slack" not in line:
-            continue
-        match = re.fullmatch(r"(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)", line.strip())
-        if not match:
-            raise FlowError(f"unreadable slack line: {line.strip()}")
-        slack = float(match.group(1))
-        if (slack < 0) != (match.group(2) == "VIOLATED"):
-            raise FlowError(f"slack and verdict disagree: {line.strip()}")
-        slacks.append(slack)
-    if not slacks:
+    paths = []
+    start = group = None
+    for number, line in enumerate(report.splitlines(), 1):
+        text = line.strip()
+        if text.startswith("Startpoint:"):
+            if start is not None:
+                raise FlowError(f"line {number}: a path starts before the path from {start} has its slack line")
+            fields = text.split()
+            if len(fields) < 2:
+                raise FlowError(f"line {number}: a start point without a name")
+            start, group = fields[1], None
+        elif text.startswith("Path Group:"):
+            if start is None or group is not None:
+                raise FlowError(f"line {number}: a path group outside a path's head: {text}")
+            group = text.removeprefix("Path Group:").strip()
+        elif "slack" in text:
+            match = re.fullmatch(r"(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)", text)
+            if not match:
+                raise FlowError(f"unreadable slack line: {text}")
+            if start is None or not group:
+                raise FlowError(f"line {number}: a slack line outside a path with a start point and a group")
+            slack = float(match.group(1))
+            if (slack < 0) != (match.group(2) == "VIOLATED"):
+                raise FlowError(f"slack and verdict disagree: {text}")
+            paths.append(TimingPath(start, group, slack))
+            start = group = None
+    if start is not None:
+        raise FlowError(f"the timing report ends inside the path from {start}, before its slack line")
+    if not paths:
         raise FlowError("no slack line in the timing report")
-    return min(slacks)
+    return paths
+
+
+def worst_slack(report):
+    """Worst slack of an OpenSTA path report, in ns."""
+    return min(path.slack for path in timing_paths(report))
+
+
+def setup_slacks(report):
+    """Worst setup slack of all paths, of the clock paths and of the paths from rst_n, in ns."""
+    paths = timing_paths(report)
+    clock = [path.slack for path in paths if path.start != RESET_PORT]
+    reset = [path.slack for path in paths if path.start == RESET_PORT]
+    if not clock:
+        raise FlowError("the setup report holds no path that starts at a clocked point")
+    if not reset:
+        raise FlowError(f"the setup report holds no path from {RESET_PORT}")
+    return min(clock + reset), min(clock), min(reset)
+
+
+def unannotated_drivers(report):
+    """Drivers that report_parasitic_annotation lists as unannotated, and those it lists as partly annotated."""
+    lists = ([], [])
+    heads = [r"Found (\d+) unannotated drivers?\.", r"Found (\d+) partially unannotated drivers?\."]
+    counts = []
+    for number, line in enumerate(report.splitlines(), 1):
+        if not line.strip():
+            continue
+        head = re.fullmatch(heads[len(counts)], line.strip()) if len(counts) < 2 else None
+        if head:
+            counts.append(int(head.group(1)))
+        elif counts and line.startswith(" ") and len(line.split()) == 1:
+            lists[len(counts) - 1].append(line.strip())
+        else:
+            raise FlowError(f"line {number} of the annotation report is unreadable: {line.strip()}")
+    if len(counts) != 2:
+        raise FlowError("the annotation report lacks its unannotated or its partially unannotated count")
+    for count, pins, what in zip(counts, lists, ("unannotated", "partially unannotated")):
+        if count != len(pins):
+            raise FlowError(f"the annotation report counts {count} {what} drivers and lists {len(pins)}")
+    return lists
+
+
+def unconnected_outputs(report):
+    """Output pins that drive no net, as the timing script lists them."""
+    lines = report.splitlines()
+    head = re.fullmatch(r"unconnected outputs (\d+)", lines[0].strip()) if lines else None
+    if not head:
+        raise FlowError("the unconnected outputs report lacks its count")
+    pins = [line.strip() for line in lines[1:]]
+    for pin in pins:
+        if len(pin.split()) != 1:
+            raise FlowError(f"unreadable line in the unconnected outputs report: {pin}")
+    if len(pins) != int(head.group(1)):
+        raise FlowError(f"the unconnected outputs report counts {head.group(1)} pins and lists {len(pins)}")
+    return pins
+
+
+def unannotated_nets(annotation, unconnected):
+    """Nets whose driver has no parasitics or only part of them, and the unannotated outputs that drive no net."""
+    unannotated, partial = unannotated_drivers(annotation)
+    loose = set(unconnected_outputs(unconnected))
+    left_out = [pin for pin in unannotated if pin in loose]
+    return len(unannotated) - len(left_out) + len(partial), left_out
+
+
+def check_counts(report):
+    """Unconstrained endpoints and max slew, capacitance and fanout violators in checks.rpt."""
+    lines = [line.rstrip() for line in report.splitlines()]
+    for marker in ("unconstrained endpoints begin", "unconstrained endpoints end"):
+        if lines.count(marker) != 1:
+            raise FlowError(f"checks.rpt holds the line '{marker}' {lines.count(marker)} times, not once")
+    begin, end = lines.index("unconstrained endpoints begin"), lines.index("unconstrained endpoints end")
+    if end < begin:
+        raise FlowError("checks.rpt ends its unconstrained endpoints before it begins them")
+
+    # Count the unconstrained endpoints that check_setup lists
+    listed = [line for line in lines[begin + 1 : end] if line.strip()]
+    counts = {"unconstrained_endpoints": 0}
+    if listed:
+        head = re.fullmatch(r"Warning: There (?:is (1) unconstrained endpoint|are (\d+) unconstrained endpoints)\.",
+                            listed[0])
+        if not head:
+            raise FlowError(f"unreadable unconstrained endpoint line: {listed[0]}")
+        counts["unconstrained_endpoints"] = int(head.group(1) or head.group(2))
+        pins = listed[1:]
+        if any(not pin.startswith(" ") or len(pin.split()) != 1 for pin in pins):
+            raise FlowError("checks.rpt lists unconstrained endpoints in an unreadable form")
+        if len(pins) != counts["unconstrained_endpoints"]:
+            raise FlowError(f"check_setup counts {counts['unconstrained_endpoints']} unconstrained endpoints and "
+                            f"lists {len(pins)}")
+
+    # Read each count and the verdict of each check's worst pin
+    verdicts = {}
+    section = None
+    for line in lines[:begin] + lines[end + 1 :]:
+        text = line.strip()
+        count = re.fullmatch(r"max (slew|capacitance|fanout) violations (\d+)", text)
+        row = re.fullmatch(r"\S+(?:\s+-?\d+(?:\.\d+)?){2,3}\s+\((MET|VIOLATED)\)", text)
+        if count:
+            name = f"{count.group(1)}_violations"
+            if name in counts:
+                raise FlowError(f"checks.rpt counts {name} twice")
+            counts[name] = int(count.group(2))
+        elif text in ("max slew", "max capacitance", "max fanout"):
+            section = text.split()[1]
+            if section in verdicts:
+                raise FlowError(f"checks.rpt holds the {text} check twice")
+            verdicts[section] = None
+        elif row and section and verdicts[section] is None:
+            verdicts[section] = row.group(1)
+        elif text and not re.fullmatch(r"Pin\s+Limit\s+\w+\s+Slack|-+", text):
+            raise FlowError(f"unreadable line in checks.rpt: {text}")
+    for kind in ("slew", "capacitance", "fanout"):
+        if f"{kind}_violations" not in counts:
+            raise FlowError(f"checks.rpt has no count of max {kind} violations")
+        if verdicts.get(kind) is None:
+            raise FlowError(f"checks.rpt has no worst pin for max {kind}")
+        if (verdicts[kind] == "VIOLATED") != (counts[f"{kind}_violations"] > 0):
+            raise FlowError(f"the worst max {kind} pin is {verdicts[kind]} but {counts[f'{kind}_violations']} "
+                            "pins are counted as violators")
+    return counts
 
 
 def design_area(log):
@@ -149,14 +292,27 @@ def main():
                           DECIM_SDC_FILE=str(FLOW / "constraint.sdc"), DECIM_REPORTS=str(reports))
         command = ["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit", str(FLOW / "timing.tcl")]
         run(command, reports / "timing.log", timing_env, f"timing at the {corner} corner")
-        figures[f"setup_slack_{corner}_ns"] = worst_slack(read(reports / "setup.rpt"))
+        setup, clock, reset = setup_slacks(read(reports / "setup.rpt"))
+        figures[f"setup_slack_{corner}_ns"] = setup
+        figures[f"setup_slack_clock_{corner}_ns"] = clock
+        figures[f"setup_slack_{RESET_PORT}_{corner}_ns"] = reset
         figures[f"hold_slack_{corner}_ns"] = worst_slack(read(reports / "hold.rpt"))
 
-        # Show unconstrained endpoints and electrical violators
-        checks = reports / "checks.rpt"
-        if not checks.is_file():
-            raise FlowError(f"missing: {checks}")
-        for line in checks.read_text(errors="replace").splitlines():
+        # Count unannotated nets, unconstrained endpoints and electrical violators
+        nets, left_out = unannotated_nets(read(reports / "annotation.rpt"), read(reports / "unconnected.rpt"))
+        if left_out:
+            print(f"  {corner}: {len(left_out)} unannotated drivers drive no net, so they are left out: "
+                  f"{' '.join(left_out)}")
+        counts = dict(check_counts(read(reports / "checks.rpt")), unannotated_nets=nets)
+        print(f"  {corner}: " + ", ".join(f"{name} {value}" for name, value in counts.items()))
+        for name, value in counts.items():
+            figures[name] = max(value, figures.get(name, 0))
+
+        # Show the other setup checks, if any
+        setup_checks = reports / "setup_checks.rpt"
+        if not setup_checks.is_file():
+            raise FlowError(f"missing: {setup_checks}")
+        for line in setup_checks.read_text(errors="replace").splitlines():
             if line.strip():
                 print(f"  {corner}: {line.rstrip()}")
     figures["area_um2"] = design_area(read(WORK / "timing" / "slow" / "timing.log"))

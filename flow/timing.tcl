@@ -19,8 +19,38 @@ set reports $::env(DECIM_REPORTS)
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -digits 4 > $reports/setup.rpt
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -digits 4 > $reports/hold.rpt
 report_design_area
-report_parasitic_annotation
 
-# List unconstrained endpoints and electrical violators, if any
-check_setup -verbose > $reports/checks.rpt
-report_check_types -max_slew -max_capacitance -max_fanout -violators >> $reports/checks.rpt
+# Append lines to a report
+proc append_lines {path lines} {
+  set file [open $path a]
+  foreach line $lines {
+    puts $file $line
+  }
+  close $file
+}
+
+# List the drivers without parasitics and the outputs that drive no net
+report_parasitic_annotation -report_unannotated > $reports/annotation.rpt
+set unconnected {}
+foreach pin [get_pins -hierarchical *] {
+  if {[get_property $pin direction] eq "output" && [get_nets -quiet -of_objects $pin] eq "NULL"} {
+    lappend unconnected "  [get_full_name $pin]"
+  }
+}
+append_lines $reports/unconnected.rpt [linsert $unconnected 0 "unconnected outputs [llength $unconnected]"]
+
+# Keep every setup check for reading
+check_setup -verbose > $reports/setup_checks.rpt
+
+# Mark the unconstrained endpoints, because check_setup prints nothing when there are none
+append_lines $reports/checks.rpt [list "unconstrained endpoints begin"]
+check_setup -verbose -unconstrained_endpoints >> $reports/checks.rpt
+append_lines $reports/checks.rpt [list "unconstrained endpoints end"]
+
+# Report the worst pin of each electrical check, then count the violators.
+# The violation counts crash OpenROAD unless report_check_types has run first.
+report_check_types -max_slew -max_capacitance -max_fanout >> $reports/checks.rpt
+append_lines $reports/checks.rpt [list \
+  "max slew violations [sta::max_slew_violation_count]" \
+  "max capacitance violations [sta::max_capacitance_violation_count]" \
+  "max fanout violations [sta::max_fanout_violation_count]"]

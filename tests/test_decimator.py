@@ -292,3 +292,13 @@ def test_icarus_reset_test_catches_an_unreset_output(tmp_path):
         edges, unknown = decim.reset_test(place, decim.compile_bench(place, decim.RESET_BENCH, rtl))
         print(name, edges, unknown)
         assert unknown == (2 if name == "faulty" else 0)
+
+
+def test_icarus_reset_test_catches_a_synchronous_reset(tmp_path):
+    decim.check_tools()
+    for rtl, name in ((decim.RTL, "clean"), (patched(tmp_path, "decim_reset_synchronous"), "faulty")):
+        place = tmp_path / name
+        place.mkdir()
+        edges, unknown = decim.reset_test(place, decim.compile_bench(place, decim.RESET_BENCH, rtl))
+        print(name, edges, unknown)
+        assert (unknown > 0) == (name == "faulty")

@@ -50,13 +50,15 @@ module dhow_decimator_reset_tb;
 
         // Run with rst_n high, hold it low, then release it
         // rst_n starts high so that the outputs are unknown until it falls.
+        // The check starts with rst_n falling, so a reset that waits for a clk_l edge leaves unknown outputs at the
+        // falling edge that comes first.
         rst_n = 1'b1;
         for (integer k = 0; k < BEFORE_CYCLES + RESET_CYCLES + AFTER_CYCLES; k++) begin
             #(PERIOD / 4);
-            if (k == BEFORE_CYCLES)
+            if (k == BEFORE_CYCLES) begin
                 rst_n = 1'b0;
-            if (k == BEFORE_CYCLES + 1)
                 checking = 1'b1;
+            end
             if (k == BEFORE_CYCLES + RESET_CYCLES)
                 rst_n = 1'b1;
             if (k == BEFORE_CYCLES + RESET_CYCLES + 100)
