@@ -129,9 +129,29 @@ the routed design and a 5% derate (late 1.05, early 0.95). The flow and the timi
 | figure | what it counts |
 |---|---|
 | violations | routing DRC violations left by the detailed router's last iteration, plus nets that break the antenna rule at the flow's last antenna check after routing |
-| setup_slack_slow_ns, setup_slack_fast_ns | worst setup, recovery and max-delay slack |
+| setup_slack_slow_ns, setup_slack_fast_ns | worst setup, recovery and max-delay slack of every path |
+| setup_slack_clock_slow_ns, setup_slack_clock_fast_ns | worst setup and recovery slack of the paths that do not start at rst_n |
+| setup_slack_rst_n_slow_ns, setup_slack_rst_n_fast_ns | worst slack of the paths from rst_n against their 20 ns max delay |
 | hold_slack_slow_ns, hold_slack_fast_ns | worst hold and removal slack |
+| unannotated_nets | nets whose driver has no parasitics, or only part of them, in the routed design's SPEF, at the worse corner |
+| unconstrained_endpoints | endpoints that check_setup finds unconstrained, at the worse corner |
+| slew_violations, capacitance_violations, fanout_violations | pins over their max slew, max capacitance or max fanout, at the worse corner |
 | area_um2 | area of the standard cells, fill cells aside |
+
+rst_n has no clock of its own, so the SDC bounds its paths to the reset synchroniser with a 20 ns max delay. Those
+paths set setup_slack_slow_ns and setup_slack_fast_ns, which therefore say nothing about the clock's margin. The clock
+paths are reported on their own. In the flow run of commit bc13174 the figures come from these paths:
+
+| figure | slow | fast | path |
+|---|---|---|---|
+| setup_slack_*_ns, setup_slack_rst_n_*_ns | 19.62 ns | 19.85 ns | rst_n to the RESET_B pins of the reset synchroniser |
+| setup_slack_clock_*_ns | 243.37 ns | 243.25 ns | rst_l, a quarter period after the rising edge, to the register that takes it on the falling edge |
+| hold_slack_*_ns | 0.36 ns | 0.09 ns | code[0] back to itself through the gates that hold it between strobes |
+
+The clock-tree loads that CTS adds (clkload0 to clkload2) drive no net, so they have no parasitics. The flow lists them
+and leaves them out of unannotated_nets. The timing script writes the figures' reports into build/flow/timing/ for each
+corner, and `flow/run.py` fails when one of them is missing, cut short or unreadable, or when a timing report ends
+inside a path.
 
 Fit the Python model to block runs at one corner and print what it fitted and the SNDR of its bit-true loop, or
 print the error budget as input-referred currents. Both report each block run as it starts and ends:
@@ -260,9 +280,10 @@ first edge after rst_n falls. The last two lines are the figures.
 
 The command exits with an error, and prints no figure, when iverilog or vvp is missing or fails, or when a vector or
 results file is missing, garbled or cut short. `python3 -m pytest tests/test_decimator.py` tests the model's known
-answers, every flag rule, the comparison and the file checks. It also runs Icarus on the two planted faults in
-tests/faults/, decim_one_code_short.patch (one code too few discarded after a sel change or rst) and
-decim_chan_unreset.patch (chan without a reset value).
+answers, every flag rule, the comparison and the file checks. It also runs Icarus on the three planted faults in
+tests/faults/, decim_one_code_short.patch (one code too few discarded after a sel change or rst),
+decim_chan_unreset.patch (chan without a reset value) and decim_reset_synchronous.patch (a reset synchroniser that
+takes rst_n only on a rising clk_l edge).
 
 ## Run times
 
