@@ -286,3 +286,16 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
        printed beside it. The model bench writes its four records, and the datasheet plots the record of start phase
        0 at the corner of the lowest SNDR.
      - tests/test_model.py (the bit-true term within 53 to 56 dB, the linear one at 47.8 dB) and the model bench.
+   * - R32
+     - The slack parser took the smallest slack line it found without checking that every path had one, so
+       tests/cases/flow/hold_violated_last.rpt cut after line 55 read +244 ns where the whole file reads -0.021 ns.
+       The parasitic annotation and checks.rpt were printed but not judged, the setup figure was the 20 ns bound on
+       rst_n rather than a clock path's margin, and the reset test began one cycle after rst_n fell, so a copy with a
+       synchronous reset passed it.
+     - moderate
+     - A report that ends inside a path, or a path without its slack line, fails. The unannotated nets, the
+       unconstrained endpoints and the slew, capacitance and fanout violators are figures with rows of their own.
+       The setup slack of the clock paths is printed apart from that of the paths from rst_n. The reset test checks
+       from the first clk_l edge after rst_n falls.
+     - tests/test_flow.py (tests/cases/flow/hold_violated_cut.rpt and the checks cases), the flow rows, and the
+       planted fault decim_reset_synchronous against row decim_reset.
