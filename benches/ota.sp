@@ -5,18 +5,38 @@ Integrator loop gain in four switch states
 * to ground on every node lets the operating point solve (10 Tohm fails at fast).
 .option rshunt=1e12
 
-* Open the loop at the out to int join
-* The inductors carry the closed-loop operating point, with vin held through
-* Cint's DC path, and no signal above 1 Hz; the farad couples the test signal onto int.
-.subckt ota_loop_state avdd avdd_aux high test out int tcm tcmb tin tinb bp bn rst rstb
-+ vcm_source vref_source
-Lbreak out int 1e12
-Lhold int vin 1e15
-Cinject test int 1
+* Keep each AC run's operating point as a plot
+* The operating point is read from the first AC run, so that it is not solved a third time.
+.option keepopinfo
 
-* Feed vcm and vref through their source resistance
+* Close the loop at the out to int join through the injection
+* The loop is measured by double injection (Middlebrook), with a series voltage and a shunt
+* current at the join in one AC run each. Either ratio alone carries the impedances on both
+* sides of the join, and T = (Tv*Ti - 1)/(Tv + Ti + 2) cancels them, so every load of out
+* and int stays in place. The unit tests check these steps on a loop with a closed-form gain.
+* The inductor holds vin to int at DC for the operating point and is open above 1 Hz.
+* The bench leaves out the photocurrent, which is an open circuit at AC, and the DAC's
+* drivers, because the switch gates are held at ideal levels. The comparator stays in
+* reset with its strobe low.
+.subckt ota_loop_state avdd avdd_aux high inject_v inject_i out int tcm tcmb tin tinb bp bn rst rstb
++ vcm_source vref_source
+Vsense out sense 0
+Einject int sense inject_v 0 1
+Ginject 0 int inject_i 0 1
+Lhold int vin 1e15
+
+* Feed vcm and vref as the channel benches do
 Rvcm vcm_source vcm 100
 Rvref vref_source vref 100
+XCvcm vcm 0 cap_cmim w=25u l=25u
+XCvref vref 0 cap_cmim w=25u l=25u
+
+* Select channel 0 and hold the other three on vcm
+Xmux pd0 pd1 pd2 pd3 vin vcm 0 0 avdd_aux 0 dhow_mux
+Xpd0 0 pd0 dpantenna w=10u l=10u
+Xpd1 0 pd1 dpantenna w=10u l=10u
+Xpd2 0 pd2 dpantenna w=10u l=10u
+Xpd3 0 pd3 dpantenna w=10u l=10u
 
 * Bias the OTA from the bias block
 Xbias avdd_aux 0 ibias dhow_bias
@@ -40,24 +60,36 @@ Vhigh high 0 {vdd}
 Vvcm vcm_source 0 1.3
 Vvref vref_source 0 1.2
 
-* Inject the test signal
-Vtest test 0 dc 0 ac 1
+* Drive both injections, voltage first
+Vinject_v inject_v 0 dc 0 ac 1
+Vinject_i inject_i 0 dc 0 ac 0
 
 * Run p1: top plates on vcm, bottom plates on vss
-Xp1 avdd_p1 avdd_aux high test out_p1 int_p1 high 0 0 high
+Xp1 avdd_p1 avdd_aux high inject_v inject_i out_p1 int_p1 high 0 0 high
 + 0 high 0 high vcm_source vref_source ota_loop_state
 
 * Run p2 with a zero: top plates on vcm, main and weight 6 on vref
-Xzero avdd_zero avdd_aux high test out_zero int_zero high 0 0 high
+Xzero avdd_zero avdd_aux high inject_v inject_i out_zero int_zero high 0 0 high
 + high 0 0 high vcm_source vref_source ota_loop_state
 
 * Run p2 with a one: top plates on vin, main and weight 6 on vref
-Xone avdd_one avdd_aux high test out_one int_one 0 high high 0
+Xone avdd_one avdd_aux high inject_v inject_i out_one int_one 0 high high 0
 + high 0 0 high vcm_source vref_source ota_loop_state
 
 * Run reset: as p1 with Cint shorted
-Xreset avdd_reset avdd_aux high test out_reset int_reset high 0 0 high
+Xreset avdd_reset avdd_aux high inject_v inject_i out_reset int_reset high 0 0 high
 + 0 high high 0 vcm_source vref_source ota_loop_state
+
+* Copy the load mirror's operating point onto replicas
+* The extracted core renumbers its devices, so each replica takes the gate, source and
+* drain voltages of its device in p1 and reports the saturation voltage in its place.
+Ecascode_d cascode_d 0 xp1.xintegrator.mirror 0 1
+Ecascode_g cascode_g 0 xp1.xintegrator.pcascode 0 1
+Ecascode_s cascode_s 0 xp1.xintegrator.load_mirror 0 1
+XMcascode_replica cascode_d cascode_g cascode_s avdd_aux sg13_hv_pmos w=4u l=0.5u
+Emirror_d mirror_d 0 xp1.xintegrator.load_mirror 0 1
+Emirror_g mirror_g 0 xp1.xintegrator.mirror 0 1
+XMmirror_replica mirror_d mirror_g avdd_aux avdd_aux sg13_hv_pmos w=2u l=0.5u
 
 * Start every comparator latch in a defined state
 .nodeset v(xp1.xcomparator.latch_q)=0 v(xp1.xcomparator.latch_qb)={vdd}
@@ -69,10 +101,20 @@ Xreset avdd_reset avdd_aux high test out_reset int_reset high 0 0 high
 set num_threads=1
 save out_p1 int_p1 out_zero int_zero out_one int_one out_reset int_reset
 + i(vavdd_p1) i(vavdd_zero) i(vavdd_one) i(vavdd_reset)
++ i(v.xp1.vsense) i(v.xzero.vsense) i(v.xone.vsense) i(v.xreset.vsense)
++ @n.xmcascode_replica.nsg13_hv_pmos[vds] @n.xmcascode_replica.nsg13_hv_pmos[vdss]
++ @n.xmmirror_replica.nsg13_hv_pmos[vds] @n.xmmirror_replica.nsg13_hv_pmos[vdss]
 
-* Report the operating points
-* A failed operating point leaves the -1 marks in place
-op
+* Inject the voltage
+ac dec 40 10 1g
+foreach state p1 zero one reset
+  let tv_{$state} = -v(out_{$state})/v(int_{$state})
+end
+set voltage_plot = $curplot
+
+* Report the operating points, kept from the first AC run's
+* A vector that is missing leaves its -1 mark in place
+setplot previous
 let iavdd_ua = -1
 foreach state p1 zero one reset
   let vout = -1
@@ -87,13 +129,33 @@ foreach state p1 zero one reset
 end
 echo "iavdd_ua = $&iavdd_ua"
 
-* Sweep the loop gain
-ac dec 40 0.1 10g
+* Report the load mirror's room to the saturation edge
+let cascode_vds = abs(@n.xmcascode_replica.nsg13_hv_pmos[vds])
+let cascode_vdsat = abs(@n.xmcascode_replica.nsg13_hv_pmos[vdss])
+let cascode_margin = cascode_vds - cascode_vdsat
+let mirror_vds = abs(@n.xmmirror_replica.nsg13_hv_pmos[vds])
+let mirror_vdsat = abs(@n.xmmirror_replica.nsg13_hv_pmos[vdss])
+let mirror_margin = mirror_vds - mirror_vdsat
+echo "loadcascode_mirror_vds_v = $&cascode_vds"
+echo "loadcascode_mirror_vdsat_v = $&cascode_vdsat"
+echo "loadcascode_mirror_margin_v = $&cascode_margin"
+echo "load_mirror_vds_v = $&mirror_vds"
+echo "load_mirror_vdsat_v = $&mirror_vdsat"
+echo "load_mirror_margin_v = $&mirror_margin"
+
+* Inject the current
+alter @vinject_v[acmag]=0
+alter @vinject_i[acmag]=1
+ac dec 40 10 1g
+
 let gain_db = 1000
 let phase_margin_deg = 1000
 let failures = 0
 foreach state p1 zero one reset
-  let loop = -v(out_{$state})/v(int_{$state})
+  let returned = i(v.x{$state}.vsense)
+  let ti = -returned/(returned + 1)
+  let tv = {$voltage_plot}.tv_{$state}
+  let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_phase = cph(loop)*180/pi
 
