@@ -528,7 +528,7 @@ draw_mos sg13_hv_nmos 0.5 8 {ncascode vss} {ncascode} vss $gap_wells
 draw_mos sg13_hv_pmos 2 4 {tail avdd tail avdd ibias avdd tail avdd tail} \
     {ibias ibias ibias ibias ibias ibias ibias ibias} avdd $gap_pmos
 draw_mos sg13_hv_pmos 2 4 {nbias avdd ncascode} {ibias ibias} avdd $gap_pmos
-draw_mos sg13_hv_pmos 1 5 {pcascode avdd} {pcascode} avdd $gap_pmos
+draw_mos sg13_hv_pmos 1.75 5 {pcascode avdd} {pcascode} avdd $gap_pmos
 
 # Give each net a bus slot, first come first served in the order of nets
 # A sensitive net needs its neighbouring slots free over its span and keeps

@@ -20,6 +20,10 @@ XR1 degenerated vss vss rppd w=1u l=63u b=4
 XM5a iota nmos_gate vss vss sg13_hv_nmos w=4u l=4u
 XM5b iota nmos_gate vss vss sg13_hv_nmos w=4u l=4u
 
+* Add an estimated wire load, removed once drawn
+* The output is routed from the bias to the core's ibias, about 100 um of Metal2
+Cw_iota iota vss 10f
+
 * Start the loop from zero current
 * The 300 um pull-up stack keeps the standing start-up current near 150 nA
 XM6a startup_upper vss avdd avdd sg13_hv_pmos w=0.5u l=100u

@@ -24,14 +24,16 @@ XMcascode_out out ncascode fold_out vss sg13_hv_nmos w=4u l=1u
 XMcascode_mirror mirror ncascode fold_mirror vss sg13_hv_nmos w=4u l=1u
 
 * Mirror the load with a low-voltage cascode
-* Small gates keep the mirror node's pole far above the 40 MHz unity-gain frequency
+* Small gates keep the mirror node's pole far above the loop's unity-gain frequency
 XMload_mirror load_mirror mirror avdd avdd sg13_hv_pmos w=2u l=0.5u
 XMload_out load_out mirror avdd avdd sg13_hv_pmos w=2u l=0.5u
 XMloadcascode_mirror mirror pcascode load_mirror avdd sg13_hv_pmos w=4u l=0.5u
 XMloadcascode_out out pcascode load_out avdd sg13_hv_pmos w=4u l=0.5u
 
 * Compensate at the output
-* 8.89 um square, 120 fF; it sets the dominant pole for about 70 degrees of margin
+* 8.89 um square, 120 fF, sets the dominant pole. With the channel's loads on out and vin
+* the smallest margin of the four switch states is 76.96 degrees, in reset at fast (ota
+* bench, extracted core, 2026-12-24).
 XCcompensation out vss cap_cmim w=8.89u l=8.89u
 
 * Bias the sinks
@@ -44,12 +46,15 @@ XMbias_ncascode_source ncascode ibias avdd avdd sg13_hv_pmos w=2u l=4u
 XMbias_ncascode ncascode ncascode vss vss sg13_hv_nmos w=0.5u l=8u
 
 * Bias the PMOS cascodes
-* The long diode sets the load mirror's Vds near 0.3 V at 3.0 V, for out up to 2.4 V there
+* The diode sets the load mirror's Vds to 0.22 V at slow and 0.36 V at fast, so the mirror
+* and its diode-side cascode stay at least 0.09 V clear of saturation at every corner
+* (ota bench, extracted core, 2026-12-24).
 XMbias_pcascode_sink pcascode nbias vss vss sg13_hv_nmos w=2u l=4u
-XMbias_pcascode pcascode pcascode avdd avdd sg13_hv_pmos w=1u l=5u
+XMbias_pcascode pcascode pcascode avdd avdd sg13_hv_pmos w=1.75u l=5u
 
 * Integrate on Cint
-* 76 units of 1.16 x 1.75 um, 3.278 fF each: 249.1 fF
+* 76 units of 1.16 x 1.75 um, 3.278 fF each, give 249.1 fF of MIM. With the drawn wiring
+* the model bench fits 278.8 fF from the packet's out step (typical, extracted core, 2026-12-24).
 XCint_1 vin int cap_cmim w=1.16u l=1.75u
 XCint_2 vin int cap_cmim w=1.16u l=1.75u
 XCint_3 vin int cap_cmim w=1.16u l=1.75u
@@ -139,7 +144,9 @@ XMtop_vin_p top tinb vin avdd sg13_hv_pmos w=0.5u l=0.45u
 
 * Hold the main packet
 * 16 units of 1.18 x 1.64 um, 3.128 fF each: 50.05 fF. With weight 6 and the coupling
-* drawn from top to bottom0 and bottom6 they give the 82.2 fF mid-code packet.
+* drawn from top to bottom0 and bottom6 they make the mid-code packet, so the main
+* packet has one unit fewer than it would need alone. The model bench fits the packet
+* as 82.36 fF times vref (typical, extracted core, 2026-12-24).
 XCdac0_1 top bottom0 cap_cmim w=1.18u l=1.64u
 XCdac0_2 top bottom0 cap_cmim w=1.18u l=1.64u
 XCdac0_3 top bottom0 cap_cmim w=1.18u l=1.64u
