@@ -158,6 +158,8 @@ foreach state p1 zero one reset
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_phase = cph(loop)*180/pi
+  let loop_db_{$state} = loop_db
+  let loop_phase_{$state} = loop_phase
 
   * Measure the gain, the unity-gain frequency and the phase there
   * A measure that finds nothing leaves its -1000 or -1 mark, read as a failure.
@@ -193,6 +195,12 @@ foreach state p1 zero one reset
     let phase_margin_deg = margin_state
   end
 end
+
+* Write the loops for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata ota_loop.data loop_db_p1 loop_phase_p1 loop_db_zero loop_phase_zero loop_db_one loop_phase_one
++ loop_db_reset loop_phase_reset
 
 * Report the smallest over the states
 echo "failed_measures = $&failures"
