@@ -299,3 +299,16 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
        from the first clk_l edge after rst_n falls.
      - tests/test_flow.py (tests/cases/flow/hold_violated_cut.rpt and the checks cases), the flow rows, and the
        planted fault decim_reset_synchronous against row decim_reset.
+   * - R24
+     - The ota bench left the photodiode and the mux off vin and drove int from an ideal source, so out never carried
+       Cint and what lies behind vin. A scratch copy that loaded vin alone read 59.3 degrees in reset at fast.
+     - serious
+     - The loop is closed as the channel closes it: the mux with its four photodiodes on vin, Cint and the packet in
+       each switch state, the comparator on out, the bias from dhow_bias and the pin decoupling on vcm and vref. It is
+       opened by double injection at the out to int join, which leaves every AC load in place. With out carrying
+       Cint in series with vin's capacitance the crossover halves, and the smallest margin is 77.0 degrees (reset,
+       fast; doc/notes/ota_phase_margin.rst), so the compensation stays as it was. The PMOS cascode bias diode was
+       widened from 1 to 1.75 um, so that the load mirror's cascode keeps 0.12 V or more above its saturation edge
+       at every corner (doc/notes/load_cascode_room.rst).
+     - Rows ota_gain and ota_phase_margin, tests/test_loop_gain.py (the double injection against a closed-form loop),
+       and the model's crossover, which it reads from the same bench.
