@@ -41,7 +41,7 @@ XMbias_n_source nbias ibias avdd avdd sg13_hv_pmos w=2u l=4u
 XMbias_n nbias nbias vss vss sg13_hv_nmos w=2u l=4u
 
 * Bias the NMOS cascodes
-* The long diode sets the sinks' Vds near 0.4 V, well clear of their saturation edge
+* The long diode sets the cascode gate, and with it the sinks' Vds
 XMbias_ncascode_source ncascode ibias avdd avdd sg13_hv_pmos w=2u l=4u
 XMbias_ncascode ncascode ncascode vss vss sg13_hv_nmos w=0.5u l=8u
 
@@ -54,7 +54,7 @@ XMbias_pcascode pcascode pcascode avdd avdd sg13_hv_pmos w=1.75u l=5u
 
 * Integrate on Cint
 * 76 units of 1.16 x 1.75 um, 3.278 fF each, give 249.1 fF of MIM. With the drawn wiring
-* the model bench fits 278.8 fF from the packet's out step (typical, extracted core, 2026-12-24).
+* the model bench fits 279.2 fF from the packet's out step (typical, extracted core, 2026-12-24).
 XCint_1 vin int cap_cmim w=1.16u l=1.75u
 XCint_2 vin int cap_cmim w=1.16u l=1.75u
 XCint_3 vin int cap_cmim w=1.16u l=1.75u
@@ -145,8 +145,8 @@ XMtop_vin_p top tinb vin avdd sg13_hv_pmos w=0.5u l=0.45u
 * Hold the main packet
 * 16 units of 1.18 x 1.64 um, 3.128 fF each: 50.05 fF. With weight 6 and the coupling
 * drawn from top to bottom0 and bottom6 they make the mid-code packet, so the main
-* packet has one unit fewer than it would need alone. The model bench fits the packet
-* as 82.36 fF times vref (typical, extracted core, 2026-12-24).
+* packet has one unit fewer than it would need alone. The model bench's held-charge run
+* gives 99.0 fC a one at vref = 1.2 V, 82.5 fF (typical, extracted core, 2026-12-24).
 XCdac0_1 top bottom0 cap_cmim w=1.18u l=1.64u
 XCdac0_2 top bottom0 cap_cmim w=1.18u l=1.64u
 XCdac0_3 top bottom0 cap_cmim w=1.18u l=1.64u
@@ -169,8 +169,8 @@ XMbottom0_vss bottom0 bn vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Trim weight 1, one LSB
 * Static switches join an enabled weight to the main bottom plate and hold a disabled one on vss
-* Three 1.56 um square units of 3.900 fF in series, 1.300 fF; the chain nodes' drawn load
-* brings them to about 0.82 fF, less than one device of the 1.30 um2 minimum gives
+* Three 1.56 um square units of 3.900 fF in series, 1.300 fF, less than one device of the
+* 1.30 um2 minimum gives; the chain nodes' drawn load lowers it further
 XCdac1a top chain1a cap_cmim w=1.56u l=1.56u
 XCdac1b chain1a chain1b cap_cmim w=1.56u l=1.56u
 XCdac1c chain1b bottom1 cap_cmim w=1.56u l=1.56u
@@ -179,7 +179,7 @@ XMbottom1_vss bottom1 trimb0 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 2, two LSB
 * Two 1.54 x 1.94 um units of 4.760 fF in series, 2.380 fF; the chain node's drawn load
-* brings them to about 1.64 fF
+* lowers it further
 XCdac2a top chain2 cap_cmim w=1.54u l=1.94u
 XCdac2b chain2 bottom2 cap_cmim w=1.54u l=1.94u
 XMbottom2_join bottom2 trim1 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
@@ -195,20 +195,20 @@ XMchain2_n chain2 rst vcm vss sg13_hv_nmos w=0.5u l=0.45u
 XMchain2_p chain2 rstb vcm avdd sg13_hv_pmos w=0.5u l=0.45u
 
 * Trim weight 3, four LSB
-* One unit of 1.14 x 1.58 um, 2.919 fF; 3.29 fF with its drawn coupling to top
+* One unit of 1.14 x 1.58 um, 2.919 fF, and its drawn coupling to top
 XCdac3 top bottom3 cap_cmim w=1.14u l=1.58u
 XMbottom3_join bottom3 trim2 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
 XMbottom3_vss bottom3 trimb2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 4, eight LSB
-* Two units, 5.839 fF; 6.53 fF with their drawn coupling to top
+* Two units, 5.839 fF, and their drawn coupling to top
 XCdac4_1 top bottom4 cap_cmim w=1.14u l=1.58u
 XCdac4_2 top bottom4 cap_cmim w=1.14u l=1.58u
 XMbottom4_join bottom4 trim3 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
 XMbottom4_vss bottom4 trimb3 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 5, 16 LSB
-* Four units, 11.68 fF; 13.2 fF with their drawn coupling to top
+* Four units, 11.68 fF, and their drawn coupling to top
 XCdac5_1 top bottom5 cap_cmim w=1.14u l=1.58u
 XCdac5_2 top bottom5 cap_cmim w=1.14u l=1.58u
 XCdac5_3 top bottom5 cap_cmim w=1.14u l=1.58u
@@ -217,7 +217,7 @@ XMbottom5_join bottom5 trim4 bottom0 vss sg13_hv_nmos w=0.5u l=0.45u
 XMbottom5_vss bottom5 trimb4 vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * Trim weight 6, 32 LSB
-* Eight units, 23.36 fF; 26.4 fF with their drawn coupling to top
+* Eight units, 23.36 fF, and their drawn coupling to top
 XCdac6_1 top bottom6 cap_cmim w=1.14u l=1.58u
 XCdac6_2 top bottom6 cap_cmim w=1.14u l=1.58u
 XCdac6_3 top bottom6 cap_cmim w=1.14u l=1.58u
