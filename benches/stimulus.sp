@@ -3,6 +3,7 @@
 * Each bench sets photocurrent, neighbour, code, channel, next_channel and change_cycle before including this file,
 * and then instantiates the channel as Xchannel. A quarter period after clk rises in cycle change_cycle, sel moves to
 * next_channel and rst rises with it, and rst falls again a quarter period after clk falls, as the README's rule asks.
+* A bench that stages its own start state may redefine release after including this file.
 
 .param period=976.6n
 .param start=200n
