@@ -312,3 +312,24 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
        at every corner (doc/notes/load_cascode_room.rst).
      - Rows ota_gain and ota_phase_margin, tests/test_loop_gain.py (the double injection against a closed-form loop),
        and the model's crossover, which it reads from the same bench.
+   * - R25
+     - Before its change the dark_recovery bench held out at 0.37, 0.33 and 0.28 V (slow, typical, fast), above the
+       OTA's open-loop floor at slow and typical, so vin was still held at vcm and the state of R14 had not been
+       simulated.
+     - serious
+     - The bench starts from the state that milliseconds of dark leakage leave: out at its floor and vin on the
+       junctions of the PMOS switches on vin, which clamp the bench's 20 nA source (initial conditions with the
+       operating point solved under them, rst low from the start). It saves vin and prints how far it stood from
+       vcm at the change, 2.11 to 2.45 V (doc/notes/dark_recovery_state.rst).
+     - Rows dark_recovery_cycles and dark_recovery_rail at every corner, with vin_offset_v printed.
+   * - R35
+     - Under 150 nA out rails above avdd and vin falls far below vcm, nothing checked the voltage across a device,
+       and the code that holds the start of an over-range is clipped but not 4096, so it is flagged valid.
+     - minor
+     - The over_range bench (fast, 150 nA with a 20-cycle clock gap, back to 50 nA without rst) prints the peaks of
+       out and vin and decodes the bitstream at every frame position (doc/notes/over_range.rst). The peaks, out at
+       3.81 V to vss and avdd - vin at 3.85 V, are above the 3.3 V gate rating that the kit's process specification
+       gives for the thick-oxide devices, which is still open. The datasheet states what the codes do on entering
+       and leaving an over-range.
+     - Own row over_range_leave_valid (no valid code after the leave holds an over-range or recovery decision), and
+       over_range_rating in the pending list.
