@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was reviewed before any circuit was designed, by reading and by hand or numpy calculation, and
 a second reading later added two cases (S1 and S2). The first channel to land was read again as netlists, waveforms
-and run times, which added R13 to R17. The table keeps each fault that held, its severity, the fix and the
+and run times, which added R13 to R17, and later landings added R18 to R35. The table keeps each fault that held, its severity, the fix and the
 test or run that covers it. "Not built yet" marks a cover whose part comes later; every such part stands in the pending
 list (signoff/pending), which ``make test`` prints.
 
