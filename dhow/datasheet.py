@@ -318,8 +318,24 @@ def write(run, name, output):
                  "its leakage along the swing.")
     lines.append("")
     recovery = {corner: model[corner]["over_range_recovery_cycles"] for corner in CORNERS}
-    lines.append(TEXT_USE.format(recovery=max(recovery.values()), worst=max(recovery, key=recovery.get)))
-    lines.append(TEXT_AREA.format(area=flow["area_um2"], setup=min(flow["setup_slack_slow_ns"], flow["setup_slack_fast_ns"]),
+    bias = {corner: values[("bias_startup", corner)] for corner in CORNERS}
+    dark = corner_logs(spec, "dark_recovery")
+    over = read_figures(spec / "over_range" / "fast" / "command.log")
+    start_valid = over["start_codes_valid"]
+    lines.append(TEXT_USE.format(
+        startup=significant(max(bias.values())), startup_corner=max(bias, key=bias.get),
+        offset=significant(min(dark[corner]["vin_offset_v"] for corner in CORNERS)),
+        offset_max=significant(max(dark[corner]["vin_offset_v"] for corner in CORNERS)),
+        recovery=f"{max(dark[corner]['recovery_cycles'] for corner in CORNERS):.0f}",
+        start_codes=over["start_codes"], start_max=over["start_code_valid_max"],
+        start_valid_text="are flagged valid" if start_valid == over["start_codes"] else f"{start_valid:.0f} of them are flagged valid",
+        leave_cycles=over["recovery_cycles"], leave_codes=over["leave_codes_disturbed"], leave_valid=over["leave_codes_valid"],
+        out_max=over["out_max_v"], avdd_vin=over["avdd_vin_max_v"],
+        recovery_model=max(recovery.values()), worst=max(recovery, key=recovery.get)))
+    core = read_drawn_area(Path(run).parent / "dhow_integrator" / "report.json")
+    lines.append(TEXT_AREA.format(core=core, area=flow["area_um2"],
+                                  clock=min(flow["setup_slack_clock_slow_ns"], flow["setup_slack_clock_fast_ns"]),
+                                  reset=min(flow["setup_slack_rst_n_slow_ns"], flow["setup_slack_rst_n_fast_ns"]),
                                   hold=min(flow["hold_slack_slow_ns"], flow["hold_slack_fast_ns"])))
     output.write_text("\n".join(lines) + "\n")
     print(f"datasheet: wrote {output}", file=sys.stderr)
@@ -403,29 +419,63 @@ Choose the trim code once for each part at 27 C and 3.3 V. Apply 90 nA, measure 
 cycles (or with the residue correction), and move the code by (density/0.9 - 1) times the packet in trim steps; the
 mid code, trim5 alone, is 1% above the nominal packet. Hold the code at every temperature and supply after that.
 
-## Clock, select and reset
+## Reset
 
-Hold rst high for at least 20 us after power-up and release it on a falling clock edge. Change sel only in the half
-period after clk rises, and raise rst in that half period too, releasing it in the half period after the next falling
-edge. The decimator flags the first two codes after a sel change, after rst falls and after rst_n is released.
+Hold rst high for at least 20 us after power-up and release it on a falling clock edge. The bias starts within
+{startup} us of a 10 us supply ramp at every corner (bias bench, worst at {startup_corner}). The decimator flags the
+first two codes after rst falls and after rst_n is released.
 
-Keep the clock running whenever a lit channel is selected. With the clock stopped, the photocurrent rails the
-integrator and extra ones follow once the clock returns, in codes that the decimator cannot flag, so pulse rst as for
-a channel change after any gap in the clock.
+## Channel change
 
-An input above full scale rails the integrator. Once the input is back at 50 nA, the model needs at most {recovery}
-cycles ({worst} corner) to bring out back within one packet of vcm. The decimator flags every code of 4096 and the two
-that follow it, 128 cycles, which covers that recovery.
+Change sel only in the half period after clk rises, and raise rst in that half period too, releasing it in the half
+period after the next falling edge. The reset shorts Cint and puts out back at vcm, so the new channel starts in the
+normal range whatever the last one left. From a dark channel left at its rail (out at its floor and vin {offset} to
+{offset_max} V from vcm, on the junctions that clamp it), the integrator is back within 0.45 V of vcm by the first
+decision after the change at every corner (dark_recovery bench, {recovery} decisions outside). The decimator flags
+the first two codes after the change.
+
+## Clock gaps and over-range
+
+Keep the clock running whenever a lit channel is selected, and pulse rst as for a channel change after any gap in the
+clock. With the clock stopped, the photocurrent rails the integrator and extra ones follow once the clock returns.
+
+An input above full scale rails out at avdd, and every decision is a one. The over_range bench runs 150 nA at the
+fast corner with a 20-cycle clock gap and returns to 50 nA without rst:
+
+- Each code that lies wholly in the over-range reads 4096 and is flagged invalid.
+- The {start_codes:.0f} codes that hold the start of an over-range are clipped below 4096 (up to {start_max:.0f}) and
+  {start_valid_text}. Treat the valid codes just before a 4096 as possibly over range.
+- After the input returns, out takes {leave_cycles:.0f} cycles to come back, and the {leave_codes:.0f} codes that hold
+  them are flagged invalid ({leave_valid:.0f} valid), because each comes within two codes after a 4096.
+- Out peaks at {out_max:.3g} V to vss and avdd - vin at {avdd_vin:.3g} V, above the 3.3 V gate rating that the
+  kit's process specification gives for its thick-oxide devices. Keep over-range inputs and clock gaps short.
+
+The bit-true model, railed at 150 nA and returned to 50 nA, comes back within one packet of vcm in at most
+{recovery_model:.0f} cycles ({worst} corner), without the clock gap.
 """
 
 TEXT_AREA = """## Area
 
-The drawn integrator core is 24,503 um2 (bounding box). The decimator, routed by the stock OpenROAD flow, holds
-{area:.0f} um2 of standard cells, with a worst setup slack of {setup:.2f} ns and a worst hold slack of {hold:.2f} ns over
-the slow and fast corners with a 5% derate.
+The drawn integrator core is {core:,.0f} um2 (bounding box). The decimator, routed by the stock OpenROAD flow, holds
+{area:.0f} um2 of standard cells. Over the slow and fast corners with a 5% derate its clock paths keep a worst setup
+slack of {clock:.2f} ns, the paths from rst_n {reset:.2f} ns against their 20 ns bound, and the worst hold slack is
+{hold:.2f} ns.
 
 ![drawn integrator core](dhow_integrator.png)
 """
+
+
+def read_drawn_area(report, cell="dhow_integrator"):
+    """The drawn cell's area from a signoff report.json."""
+    import json
+
+    report = Path(report)
+    if not report.is_file():
+        raise DatasheetError(f"no report {report}; run signoff on the drawn block first")
+    try:
+        return float(json.loads(report.read_text())["figures"][f"{cell}.area_um2"])
+    except (ValueError, KeyError, TypeError):
+        raise DatasheetError(f"{report} holds no {cell}.area_um2") from None
 
 
 def main():

@@ -4,7 +4,7 @@ import pytest
 
 import numpy as np
 
-from dhow.datasheet import DatasheetError, cell, model_against_trim, read_columns, read_figures, read_record, read_values, significant
+from dhow.datasheet import DatasheetError, cell, model_against_trim, read_columns, read_drawn_area, read_figures, read_record, read_values, significant
 
 CASES = "tests/cases/datasheet"
 
@@ -88,3 +88,11 @@ def test_record_of_one_phase(tmp_path):
     assert list(read_record(tmp_path / "records.csv")) == [2048, 2047]
     with pytest.raises(DatasheetError):
         read_record(tmp_path / "records.csv", phase=180)
+
+
+def test_drawn_area_from_a_report(tmp_path):
+    (tmp_path / "report.json").write_text('{"figures": {"dhow_integrator.area_um2": 24503.3}}')
+    assert read_drawn_area(tmp_path / "report.json") == 24503.3
+    (tmp_path / "bad.json").write_text('{"figures": {}}')
+    with pytest.raises(DatasheetError):
+        read_drawn_area(tmp_path / "bad.json")

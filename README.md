@@ -200,16 +200,17 @@ and extra ones follow once it returns; pulse rst as for a channel change after a
 The model in model/ is written as its equations. theory.py holds the first-order NTF, the quantization noise of a
 step squared over 12, the leakage factor p = 1 - (Cdac/Cint)/A, the slew and bandwidth settling error, kT/C, shot and
 thermal noise and jitter; loop.py is the bit-true loop and decimator.py the sinc2 filter with the decimator's flags.
-`python3 -m model` fits it at the corner that signoff gives, from five short block runs: the loop-gain bench for the
-OTA's gain and crossover, an open-loop DC sweep for its offset, swing and the gain along the swing, a packet bench
-with forced bits for the packet, slew and settling, a ramp on the comparator for its offset, and .noise runs for the
-kT/C estimate and the bench photodiode's conductance. It then runs a coherent -3 dBFS tone at 1.05 kHz through the
+`python3 -m model` fits it at the corner that signoff gives, from six short block runs: the loop-gain bench for the
+OTA's gain and crossover, an open-loop DC sweep for its offset, swing and the gain along the swing, a charge bench
+that holds vin with a probe and forces two zeros and two ones for the packet and the offset charge (no input current
+enters their fit), a packet bench with forced bits at 50 nA for out's step, slew and settling, a ramp on the
+comparator for its offset, and .noise runs for the kT/C estimate and the bench photodiode's conductance. It then runs a coherent -3 dBFS tone at 1.05 kHz through the
 bit-true loop and sinc2 with four start phases and prints the SNDR. Every noise figure is an estimate from .noise,
-because ngspice has no periodic noise analysis. The leakage follows the gain along the swing, and the loop clips at the
-fitted swing, so an OTA that loses its gain or its swing shows in the SNDR: the planted fault
+because ngspice has no periodic noise analysis. The leakage follows the gain along the swing, held between 0 and 1, and the loop clips at
+the fitted swing, so an input above full scale reads a density of 1, and an OTA that loses its gain or its swing shows in the SNDR: the planted fault
 tests/faults/ota_ncascode_diode_short.patch, an NMOS cascode bias diode drawn 1.5 um long in place of 8 um, gave
 28.4 dB at typical, 41.7 dB at slow and 19.8 dB at fast (`signoff sim` of the model bench on a patched copy,
-2026-12-23). An OTA whose open-loop output cannot reach vcm at all (the same diode 1 um long, at fast) stops the fit
+2026-12-23, before the loop bench's double injection; 28.3 dB at typical after it, 2026-12-24). An OTA whose open-loop output cannot reach vcm at all (the same diode 1 um long, at fast) stops the fit
 with an error, so the model bench prints no SNDR for it.
 
 `python3 -m model.agreement` runs the same block fits and the whole channel at 50 nA with the mid trim code over
