@@ -64,6 +64,14 @@ Xcomparator out vcm strobe latch_bit latch_bit_b avdd 0 dhow_comparator
 * Start the phases in p1
 .nodeset v(p1)={vdd} v(Xdac.p1_start)={vdd} v(p2)=0 v(Xdac.p2_start)=0
 
+* Set breakpoints through each clock edge and after it
+* The DAC's delayed phase edges fall 20 to 50 ns after a clock edge, and a long step across one of them drove a
+* floating node's iterates past the rails in a model_packet run (doc/notes/timestep_stall.rst), as in the channel
+Vbreak_edge break_edge 0 pulse(0 1 {start+0.5n} 0.5n 0.5n 0.5n {period/2})
+Vbreak_early break_early 0 pulse(0 1 {start+10n} 5n 5n 5n {period/2})
+Vbreak_middle break_middle 0 pulse(0 1 {start+30n} 5n 5n 5n {period/2})
+Vbreak_late break_late 0 pulse(0 1 {start+50n} 5n 5n 5n {period/2})
+
 .control
 set num_threads=1
 save v(charge)

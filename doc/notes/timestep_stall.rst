@@ -269,3 +269,17 @@ What is left
 - With the breakpoints, the 5 ns cap bought nothing against stalls, so the whole-channel decks now cap the step at
   their 20 ns print step, which is ngspice's own limit for them (no cap at all gives the same step).
 - The 90 nA trim check of the old DAC, which stalled at 188.715 us in CI, was not rerun with the breakpoints.
+
+Block decks
+-----------
+
+The clean-clone CI run of 93514ca (2026-12-24) failed the sndr and model_agreement rows at typical, because the
+model_packet block deck stalled at 4.61733 us, 23 ns after a falling clock edge where p2 falls, with ngspice
+naming the photodiode on vin. The deck had passed before the PMOS cascode diode and the DAC's start-phase wire loads
+changed the step history. It stalled again in a scratch copy of the CI run's deck, but only when run to its whole
+stop time, so the step history that leads there matters. The block decks model_packet and model_charge run at the
+20 ns cap of the channel decks but had none of the stimulus's breakpoint sources, which keep the step short across
+the DAC's delayed phase edges. With the four sources added, the same copy ran through in 38 s of CPU, and the model
+bench at typical then gave an SNDR of 54.51 dB. The node whose iterate diverged was not found. The same sources in
+the dac bench, which caps its step at 0.2 ns, made it stall at fast at a rising clock edge, so the dac and
+packet_supply benches, with their own short caps, keep none.
