@@ -234,8 +234,15 @@ def spectrum_plot(record, path, frequency_bin=67):
     plt.close(figure)
 
 
+def bench_log(folder):
+    """A command bench's command.log, or a deck bench's run.log."""
+    folder = Path(folder)
+    command = folder / "command.log"
+    return read_figures(command if command.is_file() else folder / "run.log")
+
+
 def corner_logs(spec, bench):
-    return {corner: read_figures(spec / bench / corner / "command.log") for corner in CORNERS}
+    return {corner: bench_log(spec / bench / corner) for corner in CORNERS}
 
 
 def write(run, name, output):
