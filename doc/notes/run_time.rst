@@ -232,3 +232,15 @@ slow (5.05 s) and 760 s at fast, with up to 13 ngspice runs on 8 cores for its f
 of wall time and 222 minutes of CPU, against 52 minutes and 298 minutes for commit ad00a6b. The budget of 1.9 s a cycle
 and 180 minutes of CPU are still missed, and run_time stays in the pending list. What is left is the cost of the edges
 themselves at about 2,600 Newton iterations a cycle on about 200 PSP transistors.
+
+Changes of 2026-12-24
+---------------------
+
+The PMOS cascode bias diode of the OTA was widened from 1 to 1.75 um, the bias output and the DAC's start phases got
+estimated wire loads, and two benches were added: the model's held-charge block deck (about 22 s a corner, run by
+the model and agreement benches) and the over_range bench (66 cycles at fast alone, 162 s). The dark_recovery bench
+now starts from the rail at cycle 3, so it runs 13 cycles a corner (145 s in all, against 305 s). In the clean-clone
+CI run of 63a1e10 the channel bench took 772 s at typical (3.57 s a cycle), 1,110 s at slow (5.14 s) and 778 s at
+fast, while three helpers' layout runs and a whole-channel bench shared the machine. CI took 41 minutes of wall time
+and 235 minutes of CPU. The cost of a cycle did not move by more than the machine's load explains, and run_time
+stays in the pending list.

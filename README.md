@@ -27,7 +27,7 @@ In the whole channel the error at 90 nA still moves by about 0.2 %FS across the 
 ## Results
 
 Every row not yet met or built stands in `signoff/pending`, which `make test` prints. The figures below come from
-the `signoff run` that `.ci/run` made on a clean clone of commit decc3c1 on 2026-12-23, which ended SIGNOFF PASS on
+the `signoff run` that `.ci/run` made on a clean clone of commit 63a1e10 on 2026-12-24, which ended SIGNOFF PASS on
 signoff/dhow_column.toml and on signoff/dhow_integrator.toml. Every bench simulated the extracted integrator core
 with the other blocks as schematics (transistors with estimated wire loads). The worst corner is given where a row
 holds at every corner.
@@ -36,37 +36,41 @@ holds at every corner.
 |---|---|---|---|
 | ones-density error at 50 nA, mid trim code | at most 1.5 %FS at typical | 0.5 %FS (density 0.495) | typical |
 | ones-density error at 50 nA, untrimmed | at most 7 %FS | 4.5 %FS (-4.5 at slow, +4.0 at fast) | slow |
-| analog supply current | at most 60 uA at typical | 30.0 uA (20.9 uA at slow, 42.9 uA at fast) | typical |
-| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.088 %FS (offset 0.111 %FS, gain -1.54%) | typical |
-| error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.165 %FS | slow |
-| the same over five mismatch samples | at most 1 %FS | 0.038 %FS | typical, sample 1 |
+| analog supply current | at most 60 uA at typical | 30.1 uA (20.9 uA at slow, 42.9 uA at fast) | typical |
+| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.088 %FS (offset 0.110 %FS, gain -1.53%) | typical |
+| error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.166 %FS | slow |
+| the same over five mismatch samples | at most 1 %FS | 0.037 %FS | typical, sample 1 |
 | error at 10 nA after trim | at most 2 %FS | 0 %FS at every corner | every corner |
 | error at 90 nA after trim | at most 2 %FS | 0.5 %FS | typical and fast |
-| OTA loop gain, smallest of four switch states | at least 55 dB | 72.4 dB | fast |
-| phase margin, smallest of four switch states | at least 60 deg | 63.0 deg (reset state) | fast |
+| OTA loop gain, smallest of four switch states, channel loads, double injection | at least 55 dB | 70.1 dB (p2 with a one) | fast |
+| phase margin, smallest of four switch states, channel loads, double injection | at least 60 deg | 77.0 deg (reset state) | fast |
 | bias start-up from a 10 us ramp or a settled supply | at most 20 us | 7.0 us | slow |
-| integrator recovery after a channel change from a railed dark channel (own row) | at most 2 cycles | 0 cycles at every corner | every corner |
+| integrator recovery after a channel change from a dark channel at its rail (own row) | at most 2 cycles | 0 cycles at every corner, vin 2.11 to 2.45 V from vcm at the change | every corner |
 | top plates open before the bottom plates (own row) | at least 1 ns | 26.9 ns | fast |
-| packet shift from 3.0 to 3.6 V, held vin (own row) | at most 0.2% | 0.006% | typical |
-| core loop gain and margin, drawn core alone (own rows) | at least 55 dB, 60 deg | 75.1 dB, 71.2 deg | fast |
-| SNDR after sinc2, -3 dBFS at 1.05 kHz, four start phases (model) | at least 48 dB | 53.8 dB (54.7 at typical, 55.4 at fast) | slow |
-| model against the transistors at 50 nA, residue-corrected | at most 1 %FS | 0.012 %FS (model 0.5391, transistors 0.5390) | fast |
+| packet shift from 3.0 to 3.6 V, held vin (own row) | at most 0.2% | 0.008% | typical |
+| valid codes after a 150 nA over-range with a clock gap (own row) | none | none of 3 disturbed codes | fast |
+| core loop gain and margin, drawn core alone (own rows) | at least 55 dB, 60 deg | 74.1 dB, 71.2 deg | fast |
+| SNDR after sinc2, -3 dBFS at 1.05 kHz, four start phases (model) | at least 48 dB | 53.7 dB (54.5 at typical, 55.2 at fast) | slow |
+| model against the transistors at 50 nA, residue-corrected | at most 1 %FS | 0.143 %FS (model 0.5377, transistors 0.5391) | fast |
 | decimator codes and flags that differ from the model's | none | none, 25 cases | |
-| decimator output bits unknown after reset | none | none | |
-| flow violations, slack at slow and fast with a 5% derate | none, at least 0 ns | none; setup 19.62 ns, hold 0.09 ns | hold at fast |
+| decimator output bits unknown after reset, from the first clk_l edge after rst_n falls | none | none | |
+| flow violations, unannotated nets, unconstrained endpoints, slew, capacitance and fanout violators | none | none | |
+| flow slack at slow and fast with a 5% derate | at least 0 ns | clock paths 243.25 ns, rst_n paths 19.62 ns, hold 0.09 ns | hold at fast |
 
-The model is fitted at each corner to block runs with the extracted core, and the agreement compares it with a
-whole-channel run on the extracted core. doc/datasheet.md was written by `make datasheet` from the CI run of commit
-7d99106, before the changes of the DAC's switch order and phase delays, and has not been written again.
+The model is fitted at each corner to block runs with the extracted core. Its packet and offset charge come from a
+held virtual ground with forced bits, so the agreement row now sees a packet or offset error, and the datasheet
+prints the model against the trim checks at 10 and 90 nA (within 0.08 %FS at typical and fast, 0.25 %FS at 90 nA
+at slow, where the trim weights' own error adds in). doc/datasheet.md and its plots were written by `make datasheet`
+from the same CI run.
 
 The trim code chosen at 27 C and 3.3 V was 31 at typical, 23 at slow and 40 at fast. With 200 counted cycles the
-plain count moves in steps of 0.5 %FS. The residue-corrected errors at 10 and 90 nA are +0.032 and -0.304 %FS at
-typical, +0.055 and -0.141 %FS at slow and +0.018 and -0.320 %FS at fast. The drawn core's bounding box is
+plain count moves in steps of 0.5 %FS. The residue-corrected errors at 10 and 90 nA are +0.033 and -0.291 %FS at
+typical, +0.054 and -0.147 %FS at slow and +0.020 and -0.303 %FS at fast. The drawn core's bounding box is
 24,503 um2, and it passed DRC with no error and LVS with a match.
 
 The channel bench also prints the integrator output at the first counted decision (1.461 V at typical, 1.367 V at
-slow, 1.217 V at fast), its range over the counted cycles (1.043 V at slow to 1.702 V at fast) and the gap from p2
-falling to the strobe (14.7 ns at typical to 14.9 ns at slow). In the dark_recovery bench sel0_l follows sel within
+slow, 1.217 V at fast), its range over the counted cycles (1.042 V at slow to 1.704 V at fast) and the gap from p2
+falling to the strobe (14.8 ns at typical to 15.0 ns at slow). In the dark_recovery bench sel0_l follows sel within
 1.9 ns at every corner.
 
 Crossings of the corners (ff at 105 C and 3.0 V, ss at -40 C and 3.6 V, ss transistors with bcs passives, ff with wcs)
@@ -195,6 +199,13 @@ codes and no more.
 Keep the clock running whenever a lit channel is selected. With the clock stopped, the photocurrent rails out at avdd
 and extra ones follow once it returns; pulse rst as for a channel change after any gap in the clock.
 
+An input above full scale rails out at avdd, and every decision is a one, so each code that lies wholly in the
+over-range reads 4096 and is flagged invalid. The two codes that hold its start are clipped below 4096 (up to 4095)
+and are flagged valid, so treat the valid codes just before a 4096 as possibly over range. In the over_range bench
+(fast, 150 nA with a 20-cycle clock gap, back to 50 nA without rst) out takes 16 cycles to come back, and the three
+codes that hold them are all flagged. Out then peaks at 3.81 V and avdd - vin at 3.85 V, above the 3.3 V gate rating
+of the kit's thick-oxide devices (over_range_rating in the pending list; doc/notes/over_range.rst).
+
 ## Model
 
 The model in model/ is written as its equations. theory.py holds the first-order NTF, the quantization noise of a
@@ -288,25 +299,27 @@ takes rst_n only on a rising clk_l edge).
 
 ## Run times
 
-The clean-clone `.ci/run` of commit decc3c1 on 2026-12-23 took 37 minutes of wall time on 8 cores and 222 minutes
-of CPU (user and system, from `times` at its end), against 30 minutes and 180 minutes. A `make crossings` run shared
-the machine for its first 25 minutes, so the wall time is an upper bound. Both figures are missed and stand in the
-pending list (run_time). On a machine with 2 cores the same CPU would take at least 111 minutes of wall time, close
-to the 120 minutes after which CI lands nothing. No CI run pinned to two cores was made.
+The clean-clone `.ci/run` of commit 63a1e10 on 2026-12-24 took 41 minutes of wall time on 8 cores and 235 minutes
+of CPU (user and system, from `times` at its end), against 30 minutes and 180 minutes. Three helpers' layout runs and
+a whole-channel bench shared the machine with it, so the wall time is an upper bound; the quiet run of a6d0b12 on
+2026-12-23 took 30 minutes and 214 minutes. Both figures are missed and stand in the pending list (run_time). On a
+machine with 2 cores the same CPU would take at least 118 minutes of wall time, at the 120 minutes after which CI
+lands nothing. No CI run pinned to two cores was made.
 
 The CPU of each bench, added over its corners and samples, in that run:
 
 | bench | whole-channel cycles | CPU (s) |
 |---|---|---|
-| trim | 3 x (2 x 26 + 2 x 216) | 5,321 |
-| channel | 3 x 216 | 2,615 |
-| dark | 8 x 80 | 2,049 |
-| inl | 6 x 48 | 984 |
-| agreement | 3 x 48, and five block decks a corner | 788 |
-| dark_recovery | 3 x 27 | 305 |
-| model | five block decks a corner | 304 |
+| trim | 3 x (2 x 26 + 2 x 216) | 5,485 |
+| channel | 3 x 216 | 2,659 |
+| dark | 8 x 80 | 2,124 |
+| inl | 6 x 48 | 978 |
+| agreement | 3 x 48, and six block decks a corner | 960 |
+| model | six block decks a corner | 401 |
+| over_range | 66, at fast | 162 |
+| dark_recovery | 3 x 13 | 145 |
 
-A whole-channel cycle cost 3.5 s of one thread at typical and 5.0 s at slow (channel bench), against the budget of
+A whole-channel cycle cost 3.6 s of one thread at typical and 5.1 s at slow (channel bench), against the budget of
 1.9 s. signoff starts its runs in the order of the specification's rows, so the channel and trim runs, the longest,
 start first. The trim command runs its two check runs side by side.
 

@@ -1,6 +1,6 @@
 # dhow-column datasheet
 
-<!-- Written by `make datasheet` (dhow/datasheet.py) from the signoff run that .ci/run made on a clean clone of commit 7d99106 on 2026-12-23. Do not edit by hand. -->
+<!-- Written by `make datasheet` (dhow/datasheet.py) from the clean-clone CI run of commit 63a1e10 on 2026-12-24. Do not edit by hand. -->
 
 dhow-column converts the photocurrent of one of four photodiodes into a bitstream and then into 13-bit codes at
 16 kS/s. A guarded 4:1 multiplexer connects the selected photodiode to the virtual ground of a switched-capacitor
@@ -52,54 +52,81 @@ an over-range input disturbs.
 
 ## Electrical characteristics
 
-![error over the corners](datasheet_error.png)
+![density errors over the corners](datasheet_error.png)
 
 | characteristic | unit | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|---|
-| ones-density error at 50 nA, mid trim code | %FS | at most 7 | 0.5 | 4 | 4 | extracted |
-| ones-density error at 10 nA after trim | %FS | at most 2 | 0 | 0 | 0 | extracted |
-| ones-density error at 90 nA after trim | %FS | at most 2 | 0 | 0 | 0 | extracted |
-| INL, six currents from 5 to 95 nA | %FS | at most 1 | 0.0965 |  |  | extracted |
-| error at 2 nA, three channels off at 100 nA | %FS | at most 1 | 0.003794 | 0.1634 | 0.1709 | extracted |
-| analog supply current | uA | at most 60 | 28.63 |  |  | extracted |
-| OTA loop gain, smallest of four switch states | dB | at least 55 | 73.1 | 73.43 | 72.42 | extracted |
-| phase margin, smallest of four switch states | deg | at least 60 | 65.06 | 66.06 | 63.03 | extracted |
-| bias start-up from a 10 us ramp | us | at most 20 | 5.801 | 7.003 | 5.608 | schematic |
+| ones-density error at 50 nA, mid trim code | %FS | at most 7 | -0.5 (-0.58) | -4.5 (-4.41) | +4.0 (+3.93) | extracted |
+| ones-density error at 10 nA after trim | %FS | at most 2 | +0.0 (+0.03) | +0.0 (+0.05) | +0.0 (+0.02) | extracted |
+| ones-density error at 90 nA after trim | %FS | at most 2 | -0.5 (-0.29) | +0.0 (-0.15) | -0.5 (-0.30) | extracted |
+| INL, six currents from 5 to 95 nA | %FS | at most 1 | 0.0881 |  |  | extracted |
+| error at 2 nA, three channels off at 100 nA | %FS | at most 1 | 0.0131 | 0.166 | 0.158 | extracted |
+| analog supply current | uA | at most 60 | 30.1 |  |  | extracted |
+| OTA loop gain, smallest of four switch states | dB | at least 55 | 70.9 | 71.3 | 70.1 | extracted |
+| phase margin, smallest of four switch states | deg | at least 60 | 77.2 | 77.1 | 77 | extracted |
+| bias start-up from a 10 us ramp | us | at most 20 | 5.74 | 7 | 5.53 | schematic |
 | decisions out of range after a channel change | cycles | at most 2 | 0 | 0 | 0 | extracted |
-| SNDR, -3 dBFS at 1.05 kHz after sinc2, 8 kHz band | dB | at least 48 | 54.82 | 54.03 | 55.63 | model |
-| model against transistors at 50 nA | %FS | at most 1 | 0.02724 | 0.0395 | 0.008803 | model and extracted |
+| SNDR, -3 dBFS at 1.05 kHz after sinc2, 8 kHz band | dB | at least 48 | 54.5 | 53.7 | 55.2 | model |
+| model against transistors at 50 nA | %FS | at most 1 | 0.0962 | 0.0374 | 0.143 | model and extracted |
+
+An error row gives the signed error of the plain count over the counted cycles and, in parentheses, that of
+the residue-corrected density of the same run. The plain count of 200 cycles moves in steps of 0.5 %FS, so the
+corrected figure shows where inside that step the channel lies. Every figure comes from the clean-clone CI run of commit 63a1e10 on 2026-12-24.
 
 The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 105 C, bcs passives). A figure marked extracted comes from transistors, with the integrator core extracted from its layout and the other blocks as schematics. A figure marked schematic comes from transistors, schematic with estimated wire loads. A figure marked model comes from the bit-true model fitted to block runs at that corner (integrator core extracted). A figure marked model and extracted comes from the model against a transistor run with the extracted core.
 
+![integrator loop gain and phase](datasheet_loop.png)
+
+The loop is measured as the channel closes it, with the photodiode and the multiplexer on vin, Cint and the
+packet in each switch state, the comparator on out and the bias from its own block. The plot shows the four switch
+states at the fast corner, where the margin is smallest.
+
+![bias start-up](datasheet_bias.png)
+
 ## Model
 
-The model is fitted at each corner to block runs of the integrator, the DAC, the comparator and the bias. Its noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
+The model is fitted at each corner to block runs of the integrator, the DAC, the comparator and the bias. Its packet and offset charge come from the charge a cycle into a held virtual ground with forced bits, so no input current enters their fit. Its noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
 | figure | unit | typical | slow | fast |
 |---|---|---|---|---|
-| OTA gain in reset | dB | 80.07 | 80.05 | 79.88 |
-| loop crossover in p2 with a one | MHz | 21.81 | 19.65 | 24.68 |
-| slew rate of out | V/us | 156.3 | 120.4 | 174.8 |
-| packet at mid code | IFS*T | 1.006 | 1.091 | 0.9222 |
-| lowest out, open loop | V | 0.3178 | 0.2517 | 0.4247 |
-| highest out, open loop | V | 3.027 | 2.804 | 3.211 |
-| comparator offset | mV | -0.0499 | -0.0499 | 0.05103 |
-| kT/C charge a cycle, estimate from .noise | fC | 0.04545 | 0.04042 | 0.05056 |
-| SNDR of the bit-true model | dB | 54.82 | 54.03 | 55.63 |
+| OTA gain in reset | dB | 78.5 | 78.5 | 78.3 |
+| loop crossover in p2 with a one | MHz | 8.96 | 8.34 | 9.84 |
+| slew rate of out | V/us | 97.2 | 89.4 | 89 |
+| packet at mid code | IFS*T | 1.01 | 1.1 | 0.93 |
+| offset charge a cycle | IFS*T | -3.56e-05 | -2.57e-05 | -1.08e-05 |
+| Cint | fF | 279 | 302 | 256 |
+| lowest out, open loop | V | 0.319 | 0.253 | 0.427 |
+| highest out, open loop | V | 3.05 | 2.82 | 3.26 |
+| comparator offset | mV | -0.0499 | -0.0499 | 0.051 |
+| kT/C charge a cycle, estimate from .noise | fC | 0.0458 | 0.0407 | 0.051 |
+| SNDR of the bit-true model | dB | 54.5 | 53.7 | 55.2 |
+
+The model against the transistors at 10 and 90 nA, from the trim checks of the same run (residue-corrected
+densities, 200 counted cycles). The model is fitted at the mid code, and its packet is scaled to the checked code by
+the nominal trim step, so the difference also holds the trim weights' own error.
+
+| corner | trim code | current | transistors | model | difference (%FS) |
+|---|---|---|---|---|---|
+| typical | 31 | 10 nA | 0.1003 | 0.0997 | -0.07 |
+| typical | 31 | 90 nA | 0.8971 | 0.8968 | -0.03 |
+| slow | 23 | 10 nA | 0.1005 | 0.1001 | -0.04 |
+| slow | 23 | 90 nA | 0.8985 | 0.9010 | +0.25 |
+| fast | 40 | 10 nA | 0.1002 | 0.0996 | -0.06 |
+| fast | 40 | 90 nA | 0.8970 | 0.8962 | -0.07 |
 
 Budget at the slow corner, input-referred in the 8 kHz band:
 
-- quantization noise: 102 pA rms in 8 kHz (model, first-order NTF with step^2/12)
-- kT/C of two samplings: 5.17 pA rms in 8 kHz (estimate from .noise)
+- quantization noise: 48.7 pA rms in 8 kHz (model, ideal bit-true loop through sinc2; the linear estimate with step^2/12 and an ideal filter is 102 pA)
+- kT/C of two samplings: 5.21 pA rms in 8 kHz (estimate from .noise)
 - photodiode shot noise at 50 nA: 11.3 pA rms in 8 kHz (model, 2qI with the dark current from the bench photodiode)
 - photodiode thermal noise: 0.0203 pA rms in 8 kHz (model, 4kTG with G from the bench photodiode)
-- integrator leakage from finite gain: 0.106 pA rms in 8 kHz (model, the NTF floor (1 - p)^2 at the fitted leakage factor)
+- integrator leakage from finite gain: 0.127 pA rms in 8 kHz (model, the NTF floor (1 - p)^2 at the fitted leakage factor)
 - clock jitter of 50 ps rms: 0.32 pA rms in 8 kHz (model, jitter assumed)
-- total 103 pA rms, allowing 47.7 dB; bit-true model 54.0 dB
+- total 50.2 pA rms, allowing 53.9 dB; bit-true model 53.7 dB
 
 ![SNDR spectrum](datasheet_spectrum.png)
 
-The spectrum is of one record (start phase 0) of the model rebuilt from the fit at the slow corner, with the leakage at vcm and without noise.
+The spectrum is the record of start phase 0 that the model bench ran at the slow corner for its SNDR (53.9 dB for this record alone), with its noise and its leakage along the swing.
 
 ## Trim
 
@@ -107,25 +134,46 @@ Choose the trim code once for each part at 27 C and 3.3 V. Apply 90 nA, measure 
 cycles (or with the residue correction), and move the code by (density/0.9 - 1) times the packet in trim steps; the
 mid code, trim5 alone, is 1% above the nominal packet. Hold the code at every temperature and supply after that.
 
-## Clock, select and reset
+## Reset
 
-Hold rst high for at least 20 us after power-up and release it on a falling clock edge. Change sel only in the half
-period after clk rises, and raise rst in that half period too, releasing it in the half period after the next falling
-edge. The decimator flags the first two codes after a sel change, after rst falls and after rst_n is released.
+Hold rst high for at least 20 us after power-up and release it on a falling clock edge. The bias starts within
+7 us of a 10 us supply ramp at every corner (bias bench, worst at slow). The decimator flags the
+first two codes after rst falls and after rst_n is released.
 
-Keep the clock running whenever a lit channel is selected. With the clock stopped, the photocurrent rails the
-integrator and extra ones follow once the clock returns, in codes that the decimator cannot flag, so pulse rst as for
-a channel change after any gap in the clock.
+## Channel change
 
-An input above full scale rails the integrator. Once the input is back at 50 nA, the model needs at most 9
-cycles (fast corner) to bring out back within one packet of vcm. The decimator flags every code of 4096 and the two
-that follow it, 128 cycles, which covers that recovery.
+Change sel only in the half period after clk rises, and raise rst in that half period too, releasing it in the half
+period after the next falling edge. The reset shorts Cint and puts out back at vcm, so the new channel starts in the
+normal range whatever the last one left. From a dark channel left at its rail (out at its floor and vin 2.11 to
+2.45 V from vcm, on the junctions that clamp it), the integrator is back within 0.45 V of vcm by the first
+decision after the change at every corner (dark_recovery bench, 0 decisions outside). The decimator flags
+the first two codes after the change.
+
+## Clock gaps and over-range
+
+Keep the clock running whenever a lit channel is selected, and pulse rst as for a channel change after any gap in the
+clock. With the clock stopped, the photocurrent rails the integrator and extra ones follow once the clock returns.
+
+An input above full scale rails out at avdd, and every decision is a one. The over_range bench runs 150 nA at the
+fast corner with a 20-cycle clock gap and returns to 50 nA without rst:
+
+- Each code that lies wholly in the over-range reads 4096 and is flagged invalid.
+- The 2 codes that hold the start of an over-range are clipped below 4096 (up to 4095) and
+  are flagged valid. Treat the valid codes just before a 4096 as possibly over range.
+- After the input returns, out takes 16 cycles to come back, and the 3 codes that hold
+  them are flagged invalid (0 valid), because each comes within two codes after a 4096.
+- Out peaks at 3.81 V to vss and avdd - vin at 3.85 V, above the 3.3 V gate rating that the
+  kit's process specification gives for its thick-oxide devices. Keep over-range inputs and clock gaps short.
+
+The bit-true model, railed at 150 nA and returned to 50 nA, comes back within one packet of vcm in at most
+11 cycles (fast corner), without the clock gap.
 
 ## Area
 
 The drawn integrator core is 24,503 um2 (bounding box). The decimator, routed by the stock OpenROAD flow, holds
-5964 um2 of standard cells, with a worst setup slack of 19.62 ns and a worst hold slack of 0.09 ns over
-the slow and fast corners with a 5% derate.
+5964 um2 of standard cells. Over the slow and fast corners with a 5% derate its clock paths keep a worst setup
+slack of 243.25 ns, the paths from rst_n 19.62 ns against their 20 ns bound, and the worst hold slack is
+0.09 ns.
 
 ![drawn integrator core](dhow_integrator.png)
 
