@@ -7,6 +7,7 @@ CONFIG := signoff/dhow_column.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 GDS := build/layout/dhow_integrator.gds
+GDS += build/layout/dhow_comparator.gds build/layout/dhow_level_shifter.gds
 
 .PHONY: bench test unit signoff pending gds crossings budget model layout decim datasheet
 
@@ -37,7 +38,7 @@ pending:
 crossings: gds
 	@$(PYTHON) -m dhow.crossings
 
-# Draw the integrator core, then plot it
+# Draw the integrator core, the comparator and the level shifter, then plot them
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -49,14 +50,26 @@ gds:
 	  { cat build/layout/magic.log; echo "error: magic failed" >&2; exit 1; }
 	@! grep -q "^Error" build/layout/magic.log && test -s build/layout/dhow_integrator.gds || \
 	  { cat build/layout/magic.log; echo "error: no GDS written" >&2; exit 1; }
+	@for cell in dhow_comparator dhow_level_shifter; do \
+	  rm -f build/layout/$$cell.gds; \
+	  echo "drawing $$cell into build/layout"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || \
+	    { cat build/layout/$$cell.log; echo "error: magic failed on $$cell" >&2; exit 1; }; \
+	  ! grep -q "^Error" build/layout/$$cell.log && test -s build/layout/$$cell.gds || \
+	    { cat build/layout/$$cell.log; echo "error: no GDS written for $$cell" >&2; exit 1; }; \
+	done
 
-# Draw the core only when build/layout holds none
-$(GDS):
+# Draw the layouts only when build/layout lacks one
+$(GDS) &:
 	@$(MAKE) --no-print-directory gds
 
 layout: gds
 	@echo "plotting doc/dhow_integrator.png"
 	@$(PYTHON_EXE) layout/plot.py build/layout/dhow_integrator.gds doc/dhow_integrator.png
+	@for cell in dhow_comparator dhow_level_shifter; do \
+	  echo "plotting doc/$$cell.png"; \
+	  $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # Run the decimator through the stock OpenROAD flow
 decim:

@@ -52,10 +52,15 @@ meas tran idvdd avg i(Vdvdd) from=$&t_from to=$&t_to
 let delay_rise_ns = (out_rise - in_rise)*1e9
 let delay_fall_ns = (out_fall - in_fall)*1e9
 let duty_error_pct = abs(out_duty - in_duty)*100
+let delay_ns = delay_rise_ns
+if delay_fall_ns gt delay_rise_ns
+  let delay_ns = delay_fall_ns
+end
 let iavdd_ua = -iavdd*1e6
 let idvdd_ua = -idvdd*1e6
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
+echo "delay_ns = $&delay_ns"
 echo "duty_error_pct = $&duty_error_pct"
 echo "iavdd_ua = $&iavdd_ua"
 echo "idvdd_ua = $&idvdd_ua"

@@ -49,11 +49,4 @@ XMq_n q latch_qb vss vss sg13_hv_nmos w=1.5u l=0.45u
 XMqb_p qb latch_q avdd avdd sg13_hv_pmos w=3u l=0.45u
 XMqb_n qb latch_q vss vss sg13_hv_nmos w=1.5u l=0.45u
 
-* Add estimated wire loads, removed once drawn
-Cw_inp inp vss 3f
-Cw_inn inn vss 3f
-Cw_strobe strobe vss 3f
-Cw_q q vss 5f
-Cw_qb qb vss 5f
-
 .ends dhow_comparator

@@ -18,8 +18,4 @@ XMrestore_n shifted_b shifted vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMoutput_p out shifted_b dvdd dvdd sg13_lv_pmos w=2u l=0.13u
 XMoutput_n out shifted_b vss vss sg13_lv_nmos w=1u l=0.13u
 
-* Add estimated wire loads, removed once drawn
-Cw_in in vss 2f
-Cw_out out vss 3f
-
 .ends dhow_level_shifter
