@@ -3,7 +3,7 @@
 set cell dhow_comparator
 set out_dir build/layout
 set ports {inp inn strobe q qb avdd vss}
-set labels {latch_q latch_qb}
+set labels {latch_q latch_qb out_p out_n}
 set sensitive {inp side_p}
 set shielded {out_p}
 set shield avdd
