@@ -8,21 +8,27 @@ out_n carried 25.9 fF and out_p 21.0 fF, inn coupled 2.35 fF to side_n where inp
 side_p coupled 4.3 fF to out_n against 1.5 fF from side_n to out_p. The edge fingers of an ABBA device see other
 neighbours than its middle fingers, so its two halves extract differently.
 
-The comparator is now drawn by layout/device_row.tcl as a PMOS row over an NMOS row, each mirrored about the cell's
-centre line, with one side of every pair in each half. Nets of a pair share a bus slot, so their tracks are mirror
-images. The cross-coupled outputs must cross the centre, so out_p and out_n take two adjacent slots, run over the
-same extent, reach both tracks with stubs of equal length and have an avdd shield track on either side. The GDS is
-then mirror symmetric except for the vias of the crossing pairs, and the extracted totals are equal within 0.01 fF
-(inp and inn 3.89 fF, side_p and side_n 7.19 fF, out_p and out_n 34.77 fF).
+The comparator is now drawn by layout/device_row.tcl as an upper row over a lower row, each mirrored about the
+cell's centre line, with one side of every pair in each half. The input pair and the PMOS cross pair form a cross
+quad: a four-finger device at the centre of each row holds both pairs, with inp left of inn in the upper row and
+right of it in the lower row, so both pairs are common-centroid as well as mirrored. The NMOS cross pair is a
+mirrored pair of single fingers beside the lower quad. Nets of a pair share a bus slot where their tracks stay
+0.21 um apart, so those tracks are mirror images. Pairs that cross the centre (inp and inn, side_p and side_n,
+out_p and out_n, latch_q and latch_qb) take two adjacent slots, run both tracks over the same extent and reach both
+with stubs of equal length. The first three of them also have an avdd shield track on either side, so that both
+nets of a pair see the same neighbours. The GDS is then mirror symmetric except for the vias of the crossing pairs,
+and the extracted totals agree within 0.01 fF (inp and inn 10.35 fF, side_p and side_n 20.76 fF, out_p and out_n
+50.09 fF, Magic extraction of 2026-12-24).
 
 A second failure came from the slot rule. Pairs whose stubs came within 2 um of each other at the centre were first
 treated as crossing and given two slots without shields, which left side_n with 1.15 fF to tail against 0.51 fF for
-side_p, and no common mode resolved 1 mV. Such a pair now shares one slot wherever its two tracks keep 0.21 um
-apart.
+side_p, and no common mode resolved 1 mV (comparator bench, extracted, slow, 2026-12-24). Such a pair now shares
+one slot wherever its two tracks keep 0.21 um apart, and a pair that must cross is shielded.
 
-The input pair is no longer common-centroid. inp and inn are the two middle fingers of one device, so their
-centroids are one finger pitch (0.83 um) apart, and the PMOS and NMOS cross pairs are likewise mirrored pairs of
-fingers. A cross-quad would need two rows of the pair and is not drawn.
+The quad costs wiring. A layout with the pairs mirrored on adjacent fingers of one device per row (commit 42842fe)
+had 3.89 fF on inp and 34.77 fF on out_p, and the comparator bench gave 11.1 ns and 8.0 fC of kick-back at slow.
+The quad has 10.35 fF and 50.09 fF, and gives 14.3 ns and 17.2 fC (comparator bench, extracted, slow, 2026-12-24).
+The schematic gave 2.6 ns and 3.7 fC in the same bench.
 
 Kick-back in the decision bench
 -------------------------------
