@@ -7,6 +7,7 @@ CONFIG := signoff/dhow_column.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 GDS := build/layout/dhow_integrator.gds
+GDS += build/layout/dhow_dac.gds
 
 .PHONY: bench test unit signoff pending gds crossings budget model layout decim datasheet
 
@@ -37,7 +38,7 @@ pending:
 crossings: gds
 	@$(PYTHON) -m dhow.crossings
 
-# Draw the integrator core, then plot it
+# Draw the integrator core and the DAC, then plot them
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -49,14 +50,22 @@ gds:
 	  { cat build/layout/magic.log; echo "error: magic failed" >&2; exit 1; }
 	@! grep -q "^Error" build/layout/magic.log && test -s build/layout/dhow_integrator.gds || \
 	  { cat build/layout/magic.log; echo "error: no GDS written" >&2; exit 1; }
+	@rm -f build/layout/dhow_dac.gds
+	@echo "drawing dhow_dac into build/layout"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/dhow_dac.tcl > build/layout/dhow_dac.log 2>&1 || \
+	  { cat build/layout/dhow_dac.log; echo "error: magic failed on dhow_dac" >&2; exit 1; }
+	@! grep -q "^Error" build/layout/dhow_dac.log && test -s build/layout/dhow_dac.gds || \
+	  { cat build/layout/dhow_dac.log; echo "error: no GDS written for dhow_dac" >&2; exit 1; }
 
-# Draw the core only when build/layout holds none
-$(GDS):
+# Draw the layouts only when build/layout lacks one
+$(GDS) &:
 	@$(MAKE) --no-print-directory gds
 
 layout: gds
 	@echo "plotting doc/dhow_integrator.png"
 	@$(PYTHON_EXE) layout/plot.py build/layout/dhow_integrator.gds doc/dhow_integrator.png
+	@echo "plotting doc/dhow_dac.png"
+	@$(PYTHON_EXE) layout/plot.py build/layout/dhow_dac.gds doc/dhow_dac.png
 
 # Run the decimator through the stock OpenROAD flow
 decim:

@@ -1,7 +1,8 @@
-"""Plot of the drawn integrator core"""
+"""Plot of a drawn block"""
 
 import struct
 import sys
+from pathlib import Path
 import zlib
 
 import klayout.db as db
@@ -21,19 +22,19 @@ LAYERS = [
     (126, 0, 0xF0E060),  # TopMetal1
 ]
 WIDTH = 1200
-SOURCE = "layout/plot.py, from the GDS that layout/dhow_integrator.tcl draws (make layout)"
 
 
 # Name the scripts that made the image in a PNG text chunk after the header
-def add_source(png):
+def add_source(png, gds):
+    source = f"layout/plot.py, from the GDS that layout/{Path(gds).stem}.tcl draws (make layout)"
     data = open(png, "rb").read()
-    body = b"tEXt" + b"Software\0" + SOURCE.encode()
+    body = b"tEXt" + b"Software\0" + source.encode()
     chunk = struct.pack(">I", len(body) - 4) + body + struct.pack(">I", zlib.crc32(body))
     header_end = 8 + 12 + struct.unpack(">I", data[8:12])[0]
     open(png, "wb").write(data[:header_end] + chunk + data[header_end:])
 
 
-# Write doc/dhow_integrator.png from the GDS of layout/dhow_integrator.tcl (make layout)
+# Write doc/CELL.png from the GDS of layout/CELL.tcl (make layout)
 def main(gds, png):
     print(f"plotting {gds}")
     view = lay.LayoutView()
@@ -58,7 +59,7 @@ def main(gds, png):
     height = max(100, round(WIDTH * box.height() / box.width()))
     view.zoom_box(box.enlarged(db.DVector(2.0, 2.0)))
     view.save_image(png, WIDTH, height)
-    add_source(png)
+    add_source(png, gds)
     print(f"wrote {png} ({WIDTH} x {height})")
 
 

@@ -24,7 +24,8 @@ XMp2_start_nb p2_start p1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 * Long devices with fixed gates sit at the rails and short switches at the output. A long switching gate kicked
 * the output a volt past the rails, and a switch closing onto an inner node held only in weak inversion drove the
 * simulator's iterates far past the rails, so each inner node now rests on its rail while its switch is open.
-* The 12 um devices into 63 fF hold the non-overlap near 12 ns at every corner
+* With the drawn wiring, the 12 um devices into 63 fF hold the non-overlap near 15 ns at every corner (dac bench,
+* extracted DAC, 2026-12-24)
 XMp1_slow_pl p1_slow_pmid vss avdd avdd sg13_hv_pmos w=0.5u l=12u
 XMp1_slow_ps p1_slow p1_start p1_slow_pmid avdd sg13_hv_pmos w=0.5u l=0.45u
 XMp1_slow_ns p1_slow p1_start p1_slow_nmid vss sg13_hv_nmos w=0.5u l=0.45u
@@ -47,9 +48,9 @@ XMp2_p p2 p2_slow avdd avdd sg13_hv_pmos w=4u l=0.45u
 XMp2_n p2 p2_slow vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Delay the comparator strobe from p1
-* The weak first stage resets the comparator 4 to 6 ns before p2 rises, so its kick-back on out and vcm lands in p2
-* and settles for about 450 ns before the top plates open, and the decision comes about 15 ns after p2 falls
-* (dac bench, every corner, 2026-12-24)
+* The weak first stage resets the comparator 5 to 8 ns before p2 rises, so its kick-back on out and vcm lands in p2
+* and settles for about 450 ns before the top plates open, and the decision comes about 20 ns after p2 falls
+* (dac bench, extracted DAC, every corner, 2026-12-24)
 XMstrobe_b_p strobe_b p1 avdd avdd sg13_hv_pmos w=0.5u l=8u
 XMstrobe_b_n strobe_b p1 vss vss sg13_hv_nmos w=0.5u l=8u
 XMstrobe_p strobe strobe_b avdd avdd sg13_hv_pmos w=2u l=0.45u
@@ -57,7 +58,8 @@ XMstrobe_n strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * Steer the top plates into vin on a one: tinb = NAND(p2_start, bit), tin its inverse
 * The top-plate logic takes the phases before their delay stages, so at the end of each phase the top plates
-* open about 30 ns before the bottom plates and no bottom-plate edge reaches vin or a floating top plate
+* open 33 to 36 ns before the bottom plates (dac bench, extracted DAC, 2026-12-24) and no bottom-plate edge reaches
+* vin or a floating top plate
 XMtinb_pa tinb p2_start avdd avdd sg13_hv_pmos w=1u l=0.45u
 XMtinb_pb tinb bit avdd avdd sg13_hv_pmos w=1u l=0.45u
 XMtinb_na tinb p2_start tin_mid vss sg13_hv_nmos w=1u l=0.45u
@@ -92,17 +94,5 @@ XMtrimb5_n trimb5 trim5 vss vss sg13_hv_nmos w=0.5u l=0.45u
 * Invert the reset for the PMOS halves of the reset switches
 XMresetb_p resetb rst avdd avdd sg13_hv_pmos w=1u l=0.45u
 XMresetb_n resetb rst vss vss sg13_hv_nmos w=0.5u l=0.45u
-
-* Add estimated wire loads, removed once drawn
-Cw_tcm tcm vss 5f
-Cw_tcmb tcmb vss 5f
-Cw_tin tin vss 5f
-Cw_tinb tinb vss 5f
-Cw_p1 p1 vss 10f
-Cw_p2 p2 vss 10f
-Cw_p1_start p1_start vss 5f
-Cw_p2_start p2_start vss 5f
-Cw_strobe strobe vss 5f
-Cw_resetb resetb vss 5f
 
 .ends dhow_dac
