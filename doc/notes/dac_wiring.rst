@@ -73,5 +73,8 @@ The dac bench and the packet_supply bench of the channel configuration, with the
 The DAC's own configuration runs the dac bench with the integrator as a schematic, and gives a non-overlap of 15.29,
 15.83 and 15.16 ns at typical, slow and fast (``signoff run``, 2026-12-24).
 
-The drawn wiring still costs 3.4 uA at typical against the estimated loads. A smaller MIM load would shorten the
-drivers' input ramps and win part of it back, at the cost of part of the non-overlap. It has not been tried.
+The drawn wiring still costs 3.4 uA at typical against the estimated loads. A smaller MIM load shortens the drivers'
+input ramps and wins part of it back, at the cost of part of the non-overlap and of the strobe's lead on p2. Scratch
+runs of the dac bench with both loads at 5.75 um, made by editing the extracted netlist (2026-12-24), gave a
+non-overlap of 13.18 and 13.15 ns, 14.2 and 21.4 uA, and the strobe 4.50 and 3.48 ns before p2 at typical and fast.
+The loads stay at 6.5 um, and no layout with smaller loads has been drawn.
