@@ -333,3 +333,15 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
        and leaving an over-range.
      - Own row over_range_leave_valid (no valid code after the leave holds an over-range or recovery decision), and
        over_range_rating in the pending list.
+   * - R33
+     - The drawn core differs from its schematic: a scratch AC run gave a mid-code packet of 73.4 fF on the schematic
+       and 83.1 fF extracted, Cint 249 and 279 fF, weights 1 and 2 13% and 5% off binary extracted; most of it is the
+       top plate's TopMetal1 strip over the bottom plates, which LVS cannot see. The dummy ring is open on one side,
+       the folded sinks are not common-centroid and the input pair has no end dummies.
+     - moderate
+     - Open. The committed core_capacitors bench prints the packet, Cint and every weight of the extracted core and
+       of the schematic at every corner, as stretch rows: today 11 to 14% apart, and 22 to 29% for weights 1 and 2.
+       A first redraw (branch core15) with large MIMs and shielded buses brought the packet, Cint, main packet and
+       weight 6 within 1.1%, but not weights 1 to 5, and its ABBA sinks with end dummies made the ota bench's
+       operating point fail at fast, so it was not taken in.
+     - The core_capacitors stretch rows of signoff/dhow_integrator.toml, and core_redraw in the pending list.

@@ -80,19 +80,42 @@ Every block's shortest bench met every limit there (doc/crossings.rst). `make cr
 own through `signoff sim` of the crossings configuration (commit 2781fa7) and met 2 %FS everywhere, with at most
 0.5 %FS by the plain count (doc/notes/bottom_plate_order.rst); a whole `make crossings` run is still to be made.
 
-## Drawn core
+## Drawn blocks
 
-The integrator core (the OTA, its switches and the capacitor array) is drawn by layout/dhow_integrator.tcl in Magic
-from the kit's device generators. The input pair is interdigitated ABBA, the tail and reference mirror and the sinks
-are common-centroid, and the array holds Cint, the main packet and the six trim weights in unit capacitors with a
-ring of dummies. The top plate has its own route between grounded tracks, and the coupling that remains is sized in:
-the schematic's main packet has one unit fewer than it would alone, so the extracted mid-code packet is 82.48 fF and
-every trim weight is within 1% of its binary value (AC runs on the extracted netlist at typical, 2026-12-23). Every
-bench of signoff/dhow_column.toml simulates the extracted core, and signoff/dhow_integrator.toml judges the drawn core
-alone: DRC, LVS, extraction, its own loop gain and margin, its area and the planted layout fault, a main-packet unit
-joined to weight 6's bottom plate, which LVS must catch.
+Four blocks are drawn in Magic from the kit's device generators, each by a short script in layout/, and every bench
+of signoff/dhow_column.toml simulates their extracted netlists. The mux and the bias are still schematics with
+estimated wire loads. Each drawn block has a configuration of its own, which judges its DRC, LVS, extraction and
+one row on the block alone at the three corners.
+
+| block | script | area (um2) | own row | result (worst corner) |
+|---|---|---|---|---|
+| dhow_integrator | layout/dhow_integrator.tcl | 24,503 | core loop gain and margin in four switch states | 70.4 dB (fast), 76.5 deg (slow) |
+| dhow_comparator | layout/dhow_comparator.tcl | 1,743 | decision time with 1 mV in, at most 50 ns | 7.7 ns (slow) |
+| dhow_level_shifter | layout/dhow_level_shifter.tcl | 378 | delay at most 20 ns | 1.6 ns (slow) |
+| dhow_dac | layout/dhow_dac.tcl | 6,212 | non-overlap at least 5 ns | 15.2 ns (fast) |
+
+The integrator core holds the OTA, its switches and the capacitor array. The input pair is interdigitated ABBA,
+the tail and reference mirror are common-centroid, and the array holds Cint, the main packet and the six trim weights
+in unit capacitors. Its own configuration also prints the core's capacitances against its schematic (core_capacitors
+bench, 1 MHz AC runs of both): the extracted packet, Cint and weights 3 to 6 are 11 to 14% above the schematic's, and
+weights 1 and 2 22 to 29%, because the top plate's wiring over the bottom plates, which LVS cannot see, adds
+capacitance and the schematic's trim weights were sized with that coupling in mind. These figures are stretch rows,
+printed and not gated, and the redrawing of the core is still open (core_redraw in the pending list). Its planted
+fault joins a main-packet unit to weight 6's bottom plate, which LVS must catch.
+
+The comparator's input pair and PMOS cross pair form a cross quad at the centre of two mirrored rows, so both pairs
+are common-centroid and mirror symmetric (doc/notes/comparator_symmetry.rst). Its planted fault swaps the lower quad's
+input fingers, which LVS must catch. The DAC stands in one row of guarded devices over its bus, with the slow phase
+nodes given the top bus slots and an empty slot on either side (doc/notes/dac_wiring.rst). Its drawn wiring raises
+the DAC's own current by about 3.4 uA at typical against its schematic with estimated loads.
 
 ![drawn integrator core](doc/dhow_integrator.png)
+
+![drawn comparator](doc/dhow_comparator.png)
+
+![drawn level shifter](doc/dhow_level_shifter.png)
+
+![drawn DAC](doc/dhow_dac.png)
 
 ## Setting up
 
@@ -103,17 +126,17 @@ the specification. Its last line is its verdict, and only `SIGNOFF PASS` is sign
 everything that failed is on the pending list.
 
 Run the whole channel at one corner (typical, slow or fast), with the supply and temperature of your choice. It
-reports the cycles simulated as it goes, and like `make model` and `make budget` it first draws the integrator core
-when build/layout holds none:
+reports the cycles simulated as it goes, and like `make model` and `make budget` it first draws the blocks when
+build/layout lacks one:
 
     make bench CORNER=typical VDD=3.3 TEMP=27
 
-Draw the integrator core into build/layout/ and plot it into doc/dhow_integrator.png:
+Draw the four blocks into build/layout/ and plot each into doc/CELL.png:
 
     make layout
 
-Run the unit tests and `signoff run` on both configurations (signoff/dhow_column.toml for the channel,
-signoff/dhow_integrator.toml for the drawn core alone), then print the pending list:
+Run the unit tests and `signoff run` on every configuration (signoff/dhow_column.toml for the channel, and one for
+each drawn block alone), then print the pending list:
 
     make test
 
@@ -334,14 +357,15 @@ the settings that were tried.
 |---|---|
 | spice/ | one subcircuit a block, and dhow_channel.spice, which joins them (dhow_modulator is the channel without its sel and rst shifters) |
 | benches/ | ngspice decks of the benches; stimulus.sp is the channel benches' shared stimulus |
-| layout/ | the Magic script that draws the integrator core, and the script that plots it |
+| layout/ | the Magic scripts that draw the four drawn blocks, their shared row helper and the script that plots them |
 | model/ | the Python model: its equations, the bit-true loop, the sinc2 decimator and its flags, the fit to block runs, the SNDR and the agreement bench |
 | rtl/ | the decimator in SystemVerilog |
 | flow/ | the decimator's flow script, its ORFS configuration, the SDC and the timing script |
 | dhow/ | measurement code (plain and residue-corrected ones density, the channel benches' figures), the trim command, the runner of the whole-channel benches, `make bench` and `make crossings` |
 | tests/ | unit tests, the decimator's Icarus benches in tests/decim/, cases in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| signoff/ | the channel's sign-off configuration, one for each drawn block, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings |
-| doc/ | the design review table, the crossings page, the plot of the drawn core and a note on each design failure met so far |
+| doc/ | the datasheet, the design review table, the crossings page, the plots of the drawn blocks and a note on each design failure met so far |
 
-doc/dhow_integrator.png is made by layout/plot.py from the GDS that `make layout` draws.
+doc/dhow_integrator.png, doc/dhow_comparator.png, doc/dhow_level_shifter.png and doc/dhow_dac.png are made by
+layout/plot.py from the GDS that `make layout` draws.
