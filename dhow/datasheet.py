@@ -30,10 +30,11 @@ ROWS = [
     ("model_agreement", "model against transistors at 50 nA", "%FS", "at most 1", "model and extracted"),
 ]
 SOURCES = {
-    "extracted": "transistors, with the integrator core extracted from its layout and the other blocks as schematics",
+    "extracted": "transistors, with the integrator core, the DAC, the comparator and the level shifters extracted from "
+                 "their layouts and the mux and the bias as schematics with estimated wire loads",
     "schematic": "transistors, schematic with estimated wire loads",
-    "model": "the bit-true model fitted to block runs at that corner (integrator core extracted)",
-    "model and extracted": "the model against a transistor run with the extracted core",
+    "model": "the bit-true model fitted to block runs at that corner (drawn blocks extracted)",
+    "model and extracted": "the model against a transistor run with the drawn blocks extracted",
 }
 # Signed errors of the plain count and of the residue-corrected density: (row, bench, plain, corrected or None)
 SIGNED = {
@@ -42,6 +43,7 @@ SIGNED = {
     "density_error_90na": ("trim", "signed_error_90na_pct", "signed_error_corrected_90na_pct"),
 }
 STATES = ("p1", "zero", "one", "reset")
+DRAWN = ("dhow_integrator", "dhow_dac", "dhow_comparator", "dhow_level_shifter")
 NOMINAL_PACKET = 100e-9 * 976.6e-9
 
 
@@ -339,8 +341,9 @@ def write(run, name, output):
         leave_cycles=over["recovery_cycles"], leave_codes=over["leave_codes_disturbed"], leave_valid=over["leave_codes_valid"],
         out_max=over["out_max_v"], avdd_vin=over["avdd_vin_max_v"],
         recovery_model=max(recovery.values()), worst=max(recovery, key=recovery.get)))
-    core = read_drawn_area(Path(run).parent / "dhow_integrator" / "report.json")
-    lines.append(TEXT_AREA.format(core=core, area=flow["area_um2"],
+    areas = {cell: read_drawn_area(Path(run).parent / cell / "report.json", cell) for cell in DRAWN}
+    lines.append(TEXT_AREA.format(core=areas["dhow_integrator"], dac=areas["dhow_dac"], comparator=areas["dhow_comparator"],
+                                  shifter=areas["dhow_level_shifter"], area=flow["area_um2"],
                                   clock=min(flow["setup_slack_clock_slow_ns"], flow["setup_slack_clock_fast_ns"]),
                                   reset=min(flow["setup_slack_rst_n_slow_ns"], flow["setup_slack_rst_n_fast_ns"]),
                                   hold=min(flow["hold_slack_slow_ns"], flow["hold_slack_fast_ns"])))
@@ -463,12 +466,19 @@ The bit-true model, railed at 150 nA and returned to 50 nA, comes back within on
 
 TEXT_AREA = """## Area
 
-The drawn integrator core is {core:,.0f} um2 (bounding box). The decimator, routed by the stock OpenROAD flow, holds
+The drawn blocks' bounding boxes are {core:,.0f} um2 for the integrator core, {dac:,.0f} um2 for the DAC,
+{comparator:,.0f} um2 for the comparator and {shifter:,.0f} um2 for each of the five level shifters. The decimator, routed by the stock OpenROAD flow, holds
 {area:.0f} um2 of standard cells. Over the slow and fast corners with a 5% derate its clock paths keep a worst setup
 slack of {clock:.2f} ns, the paths from rst_n {reset:.2f} ns against their 20 ns bound, and the worst hold slack is
 {hold:.2f} ns.
 
 ![drawn integrator core](dhow_integrator.png)
+
+![drawn DAC](dhow_dac.png)
+
+![drawn comparator](dhow_comparator.png)
+
+![drawn level shifter](dhow_level_shifter.png)
 """
 
 
