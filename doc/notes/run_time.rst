@@ -244,3 +244,15 @@ CI run of 63a1e10 the channel bench took 772 s at typical (3.57 s a cycle), 1,11
 fast, while three helpers' layout runs and a whole-channel bench shared the machine. CI took 41 minutes of wall time
 and 235 minutes of CPU. The cost of a cycle did not move by more than the machine's load explains, and run_time
 stays in the pending list.
+
+With the switching blocks drawn
+-------------------------------
+
+The DAC, the comparator and the level shifters were then drawn, and every whole-channel bench simulates their
+extracted netlists (capacitance only, no resistance). The channel bench of the clean-clone CI run of d4d3d2b took
+828 s at typical (3.83 s a cycle, against 3.57 s with the schematics and their estimated loads) and 1,343 s at
+slow (6.22 s, against 5.14 s), and 841 s at fast. The whole-channel benches of signoff/dhow_column.toml took
+15,000 s of CPU against 12,914 s, 16% more, and CI took 48 minutes of wall time and 282 minutes of CPU, with a
+helper's layout runs on the machine beside it. The extracted nets add coupling capacitors between nets, and the
+drawn comparator's kick-back is five times the schematic's, so the solver takes more iterations at the edges. No
+cut of the drawn blocks' wiring was tried for its cost.
