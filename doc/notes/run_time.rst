@@ -254,5 +254,5 @@ extracted netlists (capacitance only, no resistance). The channel bench of the c
 slow (6.22 s, against 5.14 s), and 841 s at fast. The whole-channel benches of signoff/dhow_column.toml took
 15,000 s of CPU against 12,914 s, 16% more, and CI took 48 minutes of wall time and 282 minutes of CPU, with a
 helper's layout runs on the machine beside it. The extracted nets add coupling capacitors between nets, and the
-drawn comparator's kick-back is five times the schematic's, so the solver takes more iterations at the edges. No
-cut of the drawn blocks' wiring was tried for its cost.
+drawn comparator's kick-back is five times the schematic's; either may cost iterations at the edges, but the
+iteration counts of the two runs were not compared. No cut of the drawn blocks' wiring was tried for its cost.
