@@ -137,6 +137,15 @@ class Cycles:
         return self.strobes[-1]
 
 
+def clock_edges(waves, rail=None):
+    """(time, bit_l, rail, rising, falling): the edges of clk_l at half the rail, rail or else clk_l's largest value."""
+    time, clock, bit = waves["time"], column(waves, "clk_l"), column(waves, "bit_l")
+    rail = float(np.max(clock)) if rail is None else rail
+    if not rail > 0:
+        raise MeasureError(f"the logic rail is {rail:.4g} V")
+    return time, bit, rail, rising_edges(time, clock, rail / 2, rail / 10), falling_edges(time, clock, rail / 2, rail / 10)
+
+
 def counted_cycles(waves, rail=None, settle=SETTLE, count=COUNT):
     """The counted cycles of a channel run.
 
@@ -148,12 +157,7 @@ def counted_cycles(waves, rail=None, settle=SETTLE, count=COUNT):
     rising edge.
     """
     # Find the edges of clk_l
-    time, clock, bit = waves["time"], column(waves, "clk_l"), column(waves, "bit_l")
-    rail = float(np.max(clock)) if rail is None else rail
-    if not rail > 0:
-        raise MeasureError(f"the logic rail is {rail:.4g} V")
-    rising = rising_edges(time, clock, rail / 2, rail / 10)
-    falling = falling_edges(time, clock, rail / 2, rail / 10)
+    time, bit, rail, rising, falling = clock_edges(waves, rail)
     if len(rising) < settle + count:
         raise MeasureError(f"found {len(rising)} rising edges of clk_l, but {settle} settling and {count} counted cycles need {settle + count}")
 

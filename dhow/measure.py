@@ -153,6 +153,17 @@ def parser():
     return top
 
 
+def print_figures(figures, complain):
+    """Print "name = value" for every figure and return 0, or complain of the first that is no number and return 1."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            complain(f"{name} is not a number")
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
@@ -160,13 +171,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"measure {arguments.bench}: {name} is not a number", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return print_figures(figures, lambda message: print(f"measure {arguments.bench}: {message}", file=sys.stderr))
 
 
 if __name__ == "__main__":

@@ -2,15 +2,14 @@
 
 import argparse
 import dataclasses
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from dhow.density import FULL_SCALE, MeasureError, column, falling_edges, load_waveforms, rising_edges, sample
-from dhow.measure import current
+from dhow.density import FULL_SCALE, MeasureError, clock_edges, column, load_waveforms, sample
+from dhow.measure import current, print_figures
 from model.decimator import FULL_CODE, RATIO, reference
 from model.loop import Loop
 
@@ -36,12 +35,7 @@ def report(message):
 def read_decisions(path, rail=None):
     """The decisions of a run: bit_l at each rising edge of clk_l that follows a falling one."""
     waves = load_waveforms(path)
-    time, clock, bit = waves["time"], column(waves, "clk_l"), column(waves, "bit_l")
-    rail = float(np.max(clock)) if rail is None else rail
-    if not rail > 0:
-        raise MeasureError(f"the logic rail is {rail:.4g} V")
-    rising = rising_edges(time, clock, rail / 2, rail / 10)
-    falling = falling_edges(time, clock, rail / 2, rail / 10)
+    time, bit, rail, rising, falling = clock_edges(waves, rail)
     if len(falling) == 0:
         raise MeasureError("clk_l never falls")
     rising = rising[rising > falling[0]]
@@ -164,13 +158,7 @@ def main(argv=None):
     except MeasureError as error:
         report(str(error))
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            report(f"{name} is not a number")
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return print_figures(figures, report)
 
 
 if __name__ == "__main__":

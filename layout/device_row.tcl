@@ -1,42 +1,15 @@
 # Device rows around a bus
 
-# Open the caller's cell
+# Open the caller's cell with the paint helpers
 # The caller sets cell, out_dir, ports, labels, sensitive, pairs, shielded and
 # shield, then calls draw_cell with an upper and a lower row. Every terminal
 # reaches a Metal4 bus track between the rows, on Metal3 from above and on
 # Metal5 from below.
-cellname create $cell
-load $cell
-snap internal
-units microns
-drc off
+source layout/paint.tcl
 
 set track_pitch 0.7
 set row_bottom 2.0
 set row_clearance 2.5
-
-# Paint and via helpers, in um
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc draw_rect {layer x1 y1 x2 y2} {
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
-    paint $layer
-}
-
-proc draw_via {layer x y {size 0.2}} {
-    set half [expr {$size / 2.0}]
-    draw_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc place_cell {name x y} {
-    select clear
-    box values 0 0 0 0
-    getcell $name child 0 0 parent [on_grid $x] [on_grid $y]
-    select clear
-}
 
 # Record a stub, and place its via2 when painting
 proc draw_stub {x y net side} {

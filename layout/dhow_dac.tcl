@@ -4,33 +4,7 @@ set cell dhow_dac
 set out_dir build/layout
 file mkdir $out_dir
 
-cellname create $cell
-load $cell
-snap internal
-units microns
-drc off
-
-# Paint and via helpers, in um
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc draw_rect {layer x1 y1 x2 y2} {
-    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
-    paint $layer
-}
-
-proc draw_via {layer x y {size 0.2}} {
-    set half [expr {$size / 2.0}]
-    draw_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc place_cell {name x y} {
-    select clear
-    box values 0 0 0 0
-    getcell $name child 0 0 parent [on_grid $x] [on_grid $y]
-    select clear
-}
+source layout/paint.tcl
 
 # Collect the bus stubs; the bus lies below y = 0 and is laid out at the end
 set ports {clk bit bit_b rst trim0 trim1 trim2 trim3 trim4 trim5 p1 p2 strobe tcm tcmb tin tinb
@@ -244,33 +218,5 @@ foreach net $bus_nets {
     puts "track $slot: $net from [format %.1f $left] to [format %.1f $right]"
 }
 
-# Draw the stubs and tracks, each track only between its first and last stub
-puts "drawing the bus"
-foreach stub $stubs {
-    lassign $stub x y net half
-    draw_rect metal3 [expr {$x - $half}] [expr {$bus($net) - 0.15}] [expr {$x + $half}] [expr {$y + 0.15}]
-    draw_via via3 $x $bus($net)
-}
-foreach net $bus_nets {
-    set left [expr {[tcl::mathfunc::min {*}$span($net)] - 0.6}]
-    set right [expr {[tcl::mathfunc::max {*}$span($net)] + 0.3}]
-    draw_rect metal4 $left [expr {$bus($net) - 0.15}] $right [expr {$bus($net) + 0.15}]
-    set track_start($net) $left
-}
-
-# Label the ports on their tracks
-set index 1
-foreach net $ports {
-    box values [on_grid [expr {$track_start($net) + 0.05}]] [on_grid [expr {$bus($net) - 0.1}]] \
-        [on_grid [expr {$track_start($net) + 0.25}]] [on_grid [expr {$bus($net) + 0.1}]]
-    label $net c metal4
-    port make $index
-    incr index
-}
-
-# Write the GDS
-select top cell
-puts "bounding box [box values]"
-gds write $out_dir/$cell.gds
-puts "wrote $out_dir/$cell.gds"
-quit -noprompt
+# Draw the bus, label the ports and write the GDS
+source layout/bus.tcl
