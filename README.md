@@ -358,7 +358,7 @@ the settings that were tried.
 |---|---|
 | spice/ | one subcircuit a block, and dhow_channel.spice, which joins them (dhow_modulator is the channel without its sel and rst shifters) |
 | benches/ | ngspice decks of the benches; stimulus.sp is the channel benches' shared stimulus |
-| layout/ | the Magic scripts that draw the four drawn blocks, their shared row helper and the script that plots them |
+| layout/ | the Magic scripts that draw the four drawn blocks, their shared paint, bus and row helpers, and the script that plots them |
 | model/ | the Python model: its equations, the bit-true loop, the sinc2 decimator and its flags, the fit to block runs, the SNDR and the agreement bench |
 | rtl/ | the decimator in SystemVerilog |
 | flow/ | the decimator's flow script, its ORFS configuration, the SDC and the timing script |
