@@ -36,12 +36,7 @@ of unit capacitors it solves at every corner, and the ota bench meets its rows (
      - 77.16
      - 76.58
 
-The failure on the large MIMs (branch core15) was reproduced with its extracted core and these rows, and studied in
-short operating-point runs of the ota bench's deck at fast (2026-12-24). It appears only with all four switch states in
-one deck, and p1 solves alone and with any one other state. That array also drops the PMOS resets of the chain
-nodes, so in p1 the nodes are held by an off NMOS alone and sit at 0.15 V. With the three PMOS resets put back into
-the extracted netlist, the four states solve at once, and a .nodeset of the chain nodes at 0.15 V does not help.
-These runs point to the chain resets, but why the matched rows tip the solve is not known. Note that Magic gives each end
+The failure on the large MIMs was not reproduced here and its cause is still open. Note that Magic gives each end
 dummy the diffusion of the whole net around it as its source, 61 um2 of area and 0.73 mm of perimeter on the sinks'
 vss dummy. The dummy's terminals are all on one net, so its junction carries no current.
 
