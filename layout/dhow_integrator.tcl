@@ -41,7 +41,7 @@ proc draw_stub {x y net {half 0.1}} {
 set row_bottom 2.0
 
 proc draw_mos {type w l columns gates body gap} {
-    global cursor row_bottom last_ring
+    global cursor row_bottom
     set fingers [llength $gates]
     set pitch [expr {$l + 0.38}]
     set ring_x [expr {$fingers * $pitch / 2.0 + 0.51}]
@@ -85,27 +85,7 @@ proc draw_mos {type w l columns gates body gap} {
     draw_via via1 $tap_x $tap_y
     draw_stub $tap_x $tap_y $body
 
-    set last_ring [list $cx $cy $ring_x $ring_y]
     set cursor [expr {$cx + $ring_x + $gap}]
-}
-
-# Ring the last device with a substrate tap on vss, margin um outside its own ring
-proc draw_substrate_ring {margin} {
-    global last_ring
-    lassign $last_ring cx cy ring_x ring_y
-    set x1 [expr {$cx - $ring_x - $margin}]
-    set y1 [expr {$cy - $ring_y - $margin}]
-    set x2 [expr {$cx + $ring_x + $margin}]
-    set y2 [expr {$cy + $ring_y + $margin}]
-    puts "ringing the device at $cx with a substrate tap"
-    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
-    sg13g2::hvsubconn_guard_draw
-
-    # Tap it at its lower left corner
-    draw_rect metal1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
-    draw_rect metal2 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
-    draw_via via1 $x1 $y1
-    draw_stub $x1 $y1 vss
 }
 
 # Describe the capacitor array, a row at a time
@@ -482,23 +462,16 @@ for {set k 1} {$k <= 6} {incr k} {
 
 # Draw the OTA, keeping the folding and mirror nodes short
 puts "drawing the OTA"
-
-# Interleave the pair by drain, four fingers each, between two dummies
-# Each dummy has its gate, source and drain on tail, so that LVS drops it.
-draw_mos sg13_hv_pmos 2.5 1 {tail tail fold_out tail fold_mirror tail fold_mirror tail fold_out tail tail} \
-    {tail vin vin vcm vcm vcm vcm vin vin tail} tail $gap_wells
-draw_substrate_ring 1.6
-
-# Cascode and mirror the folded branches
+draw_mos sg13_hv_pmos 5 1 {fold_out tail fold_mirror tail fold_out} {vin vcm vcm vin} tail $gap_wells
 draw_mos sg13_hv_nmos 4 1 {out fold_out} {ncascode} vss $gap_nmos
 draw_mos sg13_hv_nmos 4 1 {mirror fold_mirror} {ncascode} vss $gap_wells
 draw_mos sg13_hv_pmos 4 0.5 {mirror load_mirror} {pcascode} avdd $gap_pmos
 draw_mos sg13_hv_pmos 4 0.5 {out load_out} {pcascode} avdd $gap_pmos
-draw_mos sg13_hv_pmos 1 0.5 {load_mirror avdd load_out avdd load_mirror} {mirror mirror mirror mirror} avdd $gap_pmos
+draw_mos sg13_hv_pmos 2 0.5 {load_mirror avdd load_out} {mirror mirror} avdd $gap_pmos
 
-# Draw the sinks, interleaved by drain between grounded dummies
-draw_mos sg13_hv_nmos 2.5 4 {vss vss fold_out vss fold_mirror vss fold_mirror vss fold_out vss vss} \
-    {vss nbias nbias nbias nbias nbias nbias nbias nbias vss} vss $gap_nmos
+# Draw the sinks
+draw_mos sg13_hv_nmos 2 4 {fold_out vss fold_mirror vss fold_out vss fold_mirror vss fold_out vss fold_mirror} \
+    {nbias nbias nbias nbias nbias nbias nbias nbias nbias nbias} vss $gap_nmos
 set cursor [expr {$cursor - $gap_nmos + $gap_wells}]
 
 # Draw the compensation capacitor

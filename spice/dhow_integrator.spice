@@ -12,12 +12,12 @@ XMtail tail ibias avdd avdd sg13_hv_pmos w=12u l=4u ng=6
 
 * Sense with the PMOS pair
 * Bodies on the tail keep the tail above 0.7 V of headroom at 3.0 V and -40 C
-XMinput_vin fold_out vin tail tail sg13_hv_pmos w=10u l=1u ng=4
-XMinput_vcm fold_mirror vcm tail tail sg13_hv_pmos w=10u l=1u ng=4
+XMinput_vin fold_out vin tail tail sg13_hv_pmos w=10u l=1u ng=2
+XMinput_vcm fold_mirror vcm tail tail sg13_hv_pmos w=10u l=1u ng=2
 
 * Sink the folded branches
-XMsink_out fold_out nbias vss vss sg13_hv_nmos w=10u l=4u ng=4
-XMsink_mirror fold_mirror nbias vss vss sg13_hv_nmos w=10u l=4u ng=4
+XMsink_out fold_out nbias vss vss sg13_hv_nmos w=10u l=4u ng=5
+XMsink_mirror fold_mirror nbias vss vss sg13_hv_nmos w=10u l=4u ng=5
 
 * Cascode the folded branches
 XMcascode_out out ncascode fold_out vss sg13_hv_nmos w=4u l=1u
@@ -25,15 +25,15 @@ XMcascode_mirror mirror ncascode fold_mirror vss sg13_hv_nmos w=4u l=1u
 
 * Mirror the load with a low-voltage cascode
 * Small gates keep the mirror node's pole far above the loop's unity-gain frequency
-XMload_mirror load_mirror mirror avdd avdd sg13_hv_pmos w=2u l=0.5u ng=2
-XMload_out load_out mirror avdd avdd sg13_hv_pmos w=2u l=0.5u ng=2
+XMload_mirror load_mirror mirror avdd avdd sg13_hv_pmos w=2u l=0.5u
+XMload_out load_out mirror avdd avdd sg13_hv_pmos w=2u l=0.5u
 XMloadcascode_mirror mirror pcascode load_mirror avdd sg13_hv_pmos w=4u l=0.5u
 XMloadcascode_out out pcascode load_out avdd sg13_hv_pmos w=4u l=0.5u
 
 * Compensate at the output
 * 8.89 um square, 120 fF, sets the dominant pole. With the channel's loads on out and vin
-* the smallest margin of the four switch states is 76.58 degrees, in reset at fast (ota
-* bench, extracted core with the interleaved pair and sinks, 2026-12-24).
+* the smallest margin of the four switch states is 76.96 degrees, in reset at fast (ota
+* bench, extracted core, 2026-12-24).
 XCcompensation out vss cap_cmim w=8.89u l=8.89u
 
 * Bias the sinks
