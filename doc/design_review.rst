@@ -343,7 +343,8 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
        of the schematic at every corner, as stretch rows: today 11 to 14% apart, and 22 to 29% for weights 1 and 2.
        A first redraw (branch core15) with large MIMs and shielded buses brought the packet, Cint, main packet and
        weight 6 within 1.1%, but not weights 1 to 5, and its ABBA sinks with end dummies made the ota bench's
-       operating point fail at fast, so it was not taken in. On the present array the input pair and the sinks
-       are now interleaved AABBBBAA with tied-off end dummies and the load mirror ABBA, with a substrate ring round
-       the pair, and the operating point solves at every corner (doc/notes/ota_matching.rst).
+       operating point fail at fast, so it was not taken in. On the present array a layout with the input pair and
+       sinks interleaved AABBBBAA, tied-off end dummies, an ABBA load mirror and a substrate ring round the pair
+       (branch match15) passed its own sign-off and the ota bench at every corner, but made the dark_recovery
+       bench's operating point fail at slow in CI, so it was not taken in either (doc/notes/core_matching.rst).
      - The core_capacitors stretch rows of signoff/dhow_integrator.toml, and core_redraw in the pending list.

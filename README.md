@@ -89,15 +89,16 @@ one row on the block alone at the three corners.
 
 | block | script | area (um2) | own row | result (worst corner) |
 |---|---|---|---|---|
-| dhow_integrator | layout/dhow_integrator.tcl | 25,227 | core loop gain and margin in four switch states | 69.8 dB (fast), 76.0 deg (slow) |
+| dhow_integrator | layout/dhow_integrator.tcl | 24,503 | core loop gain and margin in four switch states | 70.4 dB (fast), 76.5 deg (slow) |
 | dhow_comparator | layout/dhow_comparator.tcl | 1,743 | decision time with 1 mV in, at most 50 ns | 7.7 ns (slow) |
 | dhow_level_shifter | layout/dhow_level_shifter.tcl | 378 | delay at most 20 ns | 1.6 ns (slow) |
 | dhow_dac | layout/dhow_dac.tcl | 6,212 | non-overlap at least 5 ns | 15.2 ns (fast) |
 
-The integrator core holds the OTA, its switches and the capacitor array. The input pair and the folded sinks are
-interleaved AABBBBAA with tied-off end dummies, so each pair has equal centroids, the load mirror is ABBA, a
-substrate ring on vss surrounds the input pair (doc/notes/ota_matching.rst), and the array holds Cint, the main
-packet and the six trim weights in unit capacitors. Its own configuration also prints the core's capacitances against its schematic (core_capacitors
+The integrator core holds the OTA, its switches and the capacitor array. The input pair is interdigitated ABBA,
+the tail and reference mirror are common-centroid, and the array holds Cint, the main packet and the six trim
+weights in unit capacitors. The folded sinks (ABBAABBAAB) are not yet common-centroid and the pair has no end
+dummies: a layout with both (branch match15) made the dark_recovery bench's operating point fail at slow in CI
+(doc/notes/core_matching.rst), so it was not taken in. Its own configuration also prints the core's capacitances against its schematic (core_capacitors
 bench, 1 MHz AC runs of both): the extracted packet, Cint and weights 3 to 6 are 11 to 14% above the schematic's, and
 weights 1 and 2 22 to 29%, because the top plate's wiring over the bottom plates, which LVS cannot see, adds
 capacitance and the schematic's trim weights were sized with that coupling in mind. These figures are stretch rows,
