@@ -27,51 +27,51 @@ In the whole channel the error at 90 nA still moves by about 0.2 %FS across the 
 ## Results
 
 Every row not yet met or built stands in `signoff/pending`, which `make test` prints. The figures below come from
-the `signoff run` that `.ci/run` made on a clean clone of commit 63a1e10 on 2026-12-24, which ended SIGNOFF PASS on
-signoff/dhow_column.toml and on signoff/dhow_integrator.toml. Every bench simulated the extracted integrator core
-with the other blocks as schematics (transistors with estimated wire loads). The worst corner is given where a row
-holds at every corner.
+the `signoff run` that `.ci/run` made on a clean clone of commit d4d3d2b on 2026-12-24, which ended SIGNOFF PASS on
+every configuration. Every bench simulated the extracted integrator core, DAC, comparator and level shifters, with
+the mux and the bias as schematics with estimated wire loads. The commits after d4d3d2b change docs, layout and
+measurement helpers that were moved into shared files (the GDS of every block compared equal record by record, and
+the unit tests pass), and the matched OTA rows that were tried and taken out again. The worst corner is given where
+a row holds at every corner.
 
 | row | limit | result | corner |
 |---|---|---|---|
 | ones-density error at 50 nA, mid trim code | at most 1.5 %FS at typical | 0.5 %FS (density 0.495) | typical |
-| ones-density error at 50 nA, untrimmed | at most 7 %FS | 4.5 %FS (-4.5 at slow, +4.0 at fast) | slow |
-| analog supply current | at most 60 uA at typical | 30.1 uA (20.9 uA at slow, 42.9 uA at fast) | typical |
-| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.088 %FS (offset 0.110 %FS, gain -1.53%) | typical |
-| error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.166 %FS | slow |
-| the same over five mismatch samples | at most 1 %FS | 0.037 %FS | typical, sample 1 |
+| ones-density error at 50 nA, untrimmed | at most 7 %FS | 4.0 %FS (-4.0 at slow, +4.0 at fast) | slow and fast |
+| analog supply current | at most 60 uA at typical | 34.6 uA (24.0 uA at slow, 49.4 uA at fast) | typical |
+| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.086 %FS (offset 0.110 %FS, gain -1.35%) | typical |
+| error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.163 %FS | fast |
+| the same over five mismatch samples | at most 1 %FS | 0.034 %FS | typical, sample 1 |
 | error at 10 nA after trim | at most 2 %FS | 0 %FS at every corner | every corner |
-| error at 90 nA after trim | at most 2 %FS | 0.5 %FS | typical and fast |
+| error at 90 nA after trim | at most 2 %FS | 0 %FS at every corner | every corner |
 | OTA loop gain, smallest of four switch states, channel loads, double injection | at least 55 dB | 70.1 dB (p2 with a one) | fast |
-| phase margin, smallest of four switch states, channel loads, double injection | at least 60 deg | 77.0 deg (reset state) | fast |
+| phase margin, smallest of four switch states, channel loads, double injection | at least 60 deg | 77.2 deg (reset state) | fast |
 | bias start-up from a 10 us ramp or a settled supply | at most 20 us | 7.0 us | slow |
 | integrator recovery after a channel change from a dark channel at its rail (own row) | at most 2 cycles | 0 cycles at every corner, vin 2.11 to 2.45 V from vcm at the change | every corner |
-| top plates open before the bottom plates (own row) | at least 1 ns | 26.9 ns | fast |
-| packet shift from 3.0 to 3.6 V, held vin (own row) | at most 0.2% | 0.008% | typical |
+| top plates open before the bottom plates (own row) | at least 1 ns | 33.1 ns | fast |
+| packet shift from 3.0 to 3.6 V, held vin (own row) | at most 0.2% | 0.016% | typical |
 | valid codes after a 150 nA over-range with a clock gap (own row) | none | none of 3 disturbed codes | fast |
-| core loop gain and margin, drawn core alone (own rows) | at least 55 dB, 60 deg | 74.1 dB, 71.2 deg | fast |
-| SNDR after sinc2, -3 dBFS at 1.05 kHz, four start phases (model) | at least 48 dB | 53.7 dB (54.5 at typical, 55.2 at fast) | slow |
-| model against the transistors at 50 nA, residue-corrected | at most 1 %FS | 0.143 %FS (model 0.5377, transistors 0.5391) | fast |
+| SNDR after sinc2, -3 dBFS at 1.05 kHz, four start phases (model) | at least 48 dB | 53.6 dB (54.6 at typical, 55.0 at fast) | slow |
+| model against the transistors at 50 nA, residue-corrected | at most 1 %FS | 0.223 %FS (model 0.5383, transistors 0.5405) | fast |
 | decimator codes and flags that differ from the model's | none | none, 25 cases | |
 | decimator output bits unknown after reset, from the first clk_l edge after rst_n falls | none | none | |
 | flow violations, unannotated nets, unconstrained endpoints, slew, capacitance and fanout violators | none | none | |
 | flow slack at slow and fast with a 5% derate | at least 0 ns | clock paths 243.25 ns, rst_n paths 19.62 ns, hold 0.09 ns | hold at fast |
 
-The model is fitted at each corner to block runs with the extracted core. Its packet and offset charge come from a
-held virtual ground with forced bits, so the agreement row now sees a packet or offset error, and the datasheet
-prints the model against the trim checks at 10 and 90 nA (within 0.08 %FS at typical and fast, 0.25 %FS at 90 nA
-at slow, where the trim weights' own error adds in). doc/datasheet.md and its plots were written by `make datasheet`
-from the same CI run.
+The drawn blocks' own rows are in the table of the next section. The model is fitted at each corner to block runs
+with the drawn blocks extracted. Its packet and offset charge come from a held virtual ground with forced bits, so
+the agreement row sees a packet or offset error, and the datasheet prints the model against the trim checks at 10
+and 90 nA. doc/datasheet.md and its plots were written by `make datasheet` from the same CI run.
 
 The trim code chosen at 27 C and 3.3 V was 31 at typical, 23 at slow and 40 at fast. With 200 counted cycles the
-plain count moves in steps of 0.5 %FS. The residue-corrected errors at 10 and 90 nA are +0.033 and -0.291 %FS at
-typical, +0.054 and -0.147 %FS at slow and +0.020 and -0.303 %FS at fast. The drawn core's bounding box is
+plain count moves in steps of 0.5 %FS. The residue-corrected errors at 10 and 90 nA are +0.052 and -0.123 %FS at
+typical, +0.076 and +0.036 %FS at slow and +0.039 and -0.128 %FS at fast. The drawn core's bounding box is
 24,503 um2, and it passed DRC with no error and LVS with a match.
 
-The channel bench also prints the integrator output at the first counted decision (1.461 V at typical, 1.367 V at
-slow, 1.217 V at fast), its range over the counted cycles (1.042 V at slow to 1.704 V at fast) and the gap from p2
-falling to the strobe (14.8 ns at typical to 15.0 ns at slow). In the dark_recovery bench sel0_l follows sel within
-1.9 ns at every corner.
+The channel bench also prints the integrator output at the first counted decision (1.109 V at typical, 1.369 V at
+slow, 1.222 V at fast), its range over the counted cycles (1.015 V at fast to 1.632 V at slow) and the gap from p2
+falling to the strobe (19.7 ns at typical to 20.0 ns at fast). In the dark_recovery bench sel0_l follows sel within
+2.7 ns at every corner.
 
 Crossings of the corners (ff at 105 C and 3.0 V, ss at -40 C and 3.6 V, ss transistors with bcs passives, ff with wcs)
 were run once outside CI by `make crossings` on commit ff37499, before the changes of the DAC, with the drawn core.
@@ -324,28 +324,28 @@ takes rst_n only on a rising clk_l edge).
 
 ## Run times
 
-The clean-clone `.ci/run` of commit 63a1e10 on 2026-12-24 took 41 minutes of wall time on 8 cores and 235 minutes
-of CPU (user and system, from `times` at its end), against 30 minutes and 180 minutes. Three helpers' layout runs and
-a whole-channel bench shared the machine with it, so the wall time is an upper bound; the quiet run of a6d0b12 on
-2026-12-23 took 30 minutes and 214 minutes. Both figures are missed and stand in the pending list (run_time). On a
-machine with 2 cores the same CPU would take at least 118 minutes of wall time, at the 120 minutes after which CI
-lands nothing. No CI run pinned to two cores was made.
+The clean-clone `.ci/run` of commit d4d3d2b on 2026-12-24 took 48 minutes of wall time on 8 cores and 282 minutes
+of CPU (user and system, from `times` at its end), against 30 minutes and 180 minutes. A helper's layout runs shared
+the machine with it. The run of 63a1e10, with the switching blocks still schematics, took 41 minutes and 235
+minutes. Both figures are missed and stand in the pending list (run_time). On a machine with 2 cores 282 minutes of
+CPU would take at least 141 minutes of wall time, past the 120 minutes after which CI lands nothing, so CI does not
+land on such a machine. No CI run pinned to two cores was made.
 
-The CPU of each bench, added over its corners and samples, in that run:
+The CPU of each bench of signoff/dhow_column.toml, added over its corners and samples, in the run of d4d3d2b:
 
 | bench | whole-channel cycles | CPU (s) |
 |---|---|---|
-| trim | 3 x (2 x 26 + 2 x 216) | 5,485 |
-| channel | 3 x 216 | 2,659 |
-| dark | 8 x 80 | 2,124 |
-| inl | 6 x 48 | 978 |
-| agreement | 3 x 48, and six block decks a corner | 960 |
-| model | six block decks a corner | 401 |
-| over_range | 66, at fast | 162 |
-| dark_recovery | 3 x 13 | 145 |
+| trim | 3 x (2 x 26 + 2 x 216) | 6,200 |
+| channel | 3 x 216 | 3,012 |
+| dark | 8 x 80 | 2,539 |
+| agreement | 3 x 48, and six block decks a corner | 1,240 |
+| inl | 6 x 48 | 1,049 |
+| model | six block decks a corner | 572 |
+| over_range | 66, at fast | 195 |
+| dark_recovery | 3 x 13 | 192 |
 
-A whole-channel cycle cost 3.6 s of one thread at typical and 5.1 s at slow (channel bench), against the budget of
-1.9 s. signoff starts its runs in the order of the specification's rows, so the channel and trim runs, the longest,
+A whole-channel cycle cost 3.8 s of one thread at typical and 6.2 s at slow (channel bench), against the budget of
+1.9 s, and 3.6 s and 5.1 s before the switching blocks were drawn (doc/notes/run_time.rst). signoff starts its runs in the order of the specification's rows, so the channel and trim runs, the longest,
 start first. The trim command runs its two check runs side by side.
 
 The timestep stall is mended at its cause (doc/notes/timestep_stall.rst), so no run is tried again: a run that stalls
