@@ -328,7 +328,7 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
      - minor
      - The over_range bench (fast, 150 nA with a 20-cycle clock gap, back to 50 nA without rst) prints the peaks of
        out and vin and decodes the bitstream at every frame position (doc/notes/over_range.rst). The peaks, out at
-       3.81 V to vss and avdd - vin at 3.85 V, are above the 3.3 V gate rating that the kit's process specification
+       3.81 V to vss and avdd - vin at 3.84 V, are above the 3.3 V gate rating that the kit's process specification
        gives for the thick-oxide devices, which is still open. The datasheet states what the codes do on entering
        and leaving an over-range.
      - Own row over_range_leave_valid (no valid code after the leave holds an over-range or recovery decision), and

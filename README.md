@@ -228,7 +228,7 @@ An input above full scale rails out at avdd, and every decision is a one, so eac
 over-range reads 4096 and is flagged invalid. The two codes that hold its start are clipped below 4096 (up to 4095)
 and are flagged valid, so treat the valid codes just before a 4096 as possibly over range. In the over_range bench
 (fast, 150 nA with a 20-cycle clock gap, back to 50 nA without rst) out takes 16 cycles to come back, and the three
-codes that hold them are all flagged. Out then peaks at 3.81 V and avdd - vin at 3.85 V, above the 3.3 V gate rating
+codes that hold them are all flagged. Out then peaks at 3.81 V and avdd - vin at 3.84 V, above the 3.3 V gate rating
 of the kit's thick-oxide devices (over_range_rating in the pending list; doc/notes/over_range.rst).
 
 ## Model
