@@ -98,8 +98,8 @@ The integrator core holds the OTA, its switches and the capacitor array. The inp
 the tail and reference mirror are common-centroid, and the array holds Cint, the main packet and the six trim
 weights in unit capacitors. The folded sinks (ABBAABBAAB) are not yet common-centroid and the pair has no end
 dummies: a layout with both (branch match15) made the dark_recovery bench's operating point fail at slow in CI
-(doc/notes/core_matching.rst), so it was not taken in. Its own configuration also prints the core's capacitances against its schematic (core_capacitors
-bench, 1 MHz AC runs of both): the extracted packet, Cint and weights 3 to 6 are 11 to 14% above the schematic's, and
+(doc/notes/core_matching.rst), so it was not taken in. Its own configuration also prints the core's capacitances
+against its schematic (core_capacitors bench, 1 MHz AC runs of both): the extracted packet, Cint and weights 3 to 6 are 11 to 14% above the schematic's, and
 weights 1 and 2 22 to 29%, because the top plate's wiring over the bottom plates, which LVS cannot see, adds
 capacitance and the schematic's trim weights were sized with that coupling in mind. These figures are stretch rows,
 printed and not gated, and the redrawing of the core is still open (core_redraw in the pending list). Its planted
