@@ -52,6 +52,21 @@ Xintegrator vin vin out vcm vref avdd 0 ibias tcm tcmb tin tinb p2 p1
 * Start the phases in p1
 .nodeset v(p1)={vdd} v(Xdac.p1_start)={vdd} v(p2)=0 v(Xdac.p2_start)=0
 
+* Add estimated routes between the drawn blocks
+* Each drawn block carries its own extracted wiring; the routes that will join them at the channel's top level
+* are not drawn yet, so they are estimated here as in the channel
+Cw_tcm tcm 0 5f
+Cw_tcmb tcmb 0 5f
+Cw_tin tin 0 5f
+Cw_tinb tinb 0 5f
+Cw_p1 p1 0 10f
+Cw_p2 p2 0 10f
+Cw_strobe strobe 0 5f
+Cw_resetb resetb 0 5f
+Cw_out out 0 3f
+Cw_bit bit 0 5f
+Cw_bit_b bit_b 0 5f
+
 .control
 set num_threads=1
 save v(half) v(bit) v(p1) v(p2) v(strobe) v(tcm) v(tcmb) v(tin) v(tinb) v(rst) v(resetb)

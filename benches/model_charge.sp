@@ -72,6 +72,19 @@ Vbreak_early break_early 0 pulse(0 1 {start+10n} 5n 5n 5n {period/2})
 Vbreak_middle break_middle 0 pulse(0 1 {start+30n} 5n 5n 5n {period/2})
 Vbreak_late break_late 0 pulse(0 1 {start+50n} 5n 5n 5n {period/2})
 
+* Add estimated routes between the drawn blocks
+* Each drawn block carries its own extracted wiring; the routes that will join them at the channel's top level
+* are not drawn yet, so they are estimated here as in the channel
+Cw_tcm tcm 0 5f
+Cw_tcmb tcmb 0 5f
+Cw_tin tin 0 5f
+Cw_tinb tinb 0 5f
+Cw_p1 p1 0 10f
+Cw_p2 p2 0 10f
+Cw_strobe strobe 0 5f
+Cw_resetb resetb 0 5f
+Cw_out out 0 3f
+
 .control
 set num_threads=1
 save v(charge)

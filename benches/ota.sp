@@ -48,6 +48,8 @@ Xintegrator vin int out vcm vref avdd 0 ibias tcm tcmb tin tinb bp bn
 * Load out with the comparator, strobe held low
 Rstrobe strobe 0 1k
 Xcomparator out vcm strobe q qb avdd_aux 0 dhow_comparator
+* The route from the core to the comparator is not drawn yet, so it is estimated
+Cw_out out 0 3f
 .ends ota_loop_state
 
 * Supply the integrators, the logic levels and the references

@@ -62,6 +62,19 @@ Xcomparator out vcm strobe latch_bit latch_bit_b avdd 0 dhow_comparator
 * Start the phases in p1
 .nodeset v(p1)={vdd} v(Xdac.p1_start)={vdd} v(p2)=0 v(Xdac.p2_start)=0
 
+* Add estimated routes between the drawn blocks
+* Each drawn block carries its own extracted wiring; the routes that will join them at the channel's top level
+* are not drawn yet, so they are estimated here as in the channel
+Cw_tcm tcm 0 5f
+Cw_tcmb tcmb 0 5f
+Cw_tin tin 0 5f
+Cw_tinb tinb 0 5f
+Cw_p1 p1 0 10f
+Cw_p2 p2 0 10f
+Cw_strobe strobe 0 5f
+Cw_resetb resetb 0 5f
+Cw_out out 0 3f
+
 .control
 set num_threads=1
 save v(charge)

@@ -12,6 +12,11 @@ Xshift_sel0 sel0 sel0_l avdd dvdd vss dhow_level_shifter
 Xshift_sel1 sel1 sel1_l avdd dvdd vss dhow_level_shifter
 Xshift_rst rst rst_l avdd dvdd vss dhow_level_shifter
 
+* Add estimated routes to and from the control shifters
+Cw_sel0_l sel0_l vss 3f
+Cw_sel1_l sel1_l vss 3f
+Cw_rst_l rst_l vss 3f
+
 .ends dhow_channel
 
 * Channel without the control shifters
@@ -42,5 +47,22 @@ Xbias avdd vss ibias dhow_bias
 * Shift the bitstream and clock to the logic rail
 Xshift_bit bit bit_l avdd dvdd vss dhow_level_shifter
 Xshift_clk clk clk_l avdd dvdd vss dhow_level_shifter
+
+* Add estimated routes between the drawn blocks
+* Each drawn block carries its own extracted wiring; the top-level routes that join them are not drawn yet
+Cw_tcm tcm vss 5f
+Cw_tcmb tcmb vss 5f
+Cw_tin tin vss 5f
+Cw_tinb tinb vss 5f
+Cw_p1 p1 vss 10f
+Cw_p2 p2 vss 10f
+Cw_strobe strobe vss 5f
+Cw_resetb resetb vss 5f
+Cw_out out vss 3f
+Cw_bit bit vss 5f
+Cw_bit_b bit_b vss 5f
+Cw_clk clk vss 5f
+Cw_bit_l bit_l vss 3f
+Cw_clk_l clk_l vss 3f
 
 .ends dhow_modulator
