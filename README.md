@@ -85,7 +85,9 @@ own through `signoff sim` of the crossings configuration (commit 2781fa7) and me
 Four blocks are drawn in Magic from the kit's device generators, each by a short script in layout/, and every bench
 of signoff/dhow_column.toml simulates their extracted netlists. The mux and the bias are still schematics with
 estimated wire loads. Each drawn block has a configuration of its own, which judges its DRC, LVS, extraction and
-one row on the block alone at the three corners.
+one row on the block alone at the three corners. The figures below are extracted, from the clean-clone CI run of
+d4d3d2b on 2026-12-24. The routes that will join the blocks at the channel's top level are not drawn, so they are
+estimated as capacitors in spice/dhow_channel.spice and in the benches that join a drawn DAC and core.
 
 | block | script | area (um2) | own row | result (worst corner) |
 |---|---|---|---|---|
@@ -109,7 +111,8 @@ The comparator's input pair and PMOS cross pair form a cross quad at the centre 
 are common-centroid and mirror symmetric (doc/notes/comparator_symmetry.rst). Its planted fault swaps the lower quad's
 input fingers, which LVS must catch. The DAC stands in one row of guarded devices over its bus, with the slow phase
 nodes given the top bus slots and an empty slot on either side (doc/notes/dac_wiring.rst). Its drawn wiring raises
-the DAC's own current by about 3.4 uA at typical against its schematic with estimated loads.
+the DAC's own current by about 3.4 uA at typical against its schematic with estimated loads (dac bench at typical,
+extracted DAC against schematic, 2026-12-24).
 
 ![drawn integrator core](doc/dhow_integrator.png)
 
