@@ -348,3 +348,14 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
        (branch match15) passed its own sign-off and the ota bench at every corner, but made the dark_recovery
        bench's operating point fail at slow in CI, so it was not taken in either (doc/notes/core_matching.rst).
      - The core_capacitors stretch rows of signoff/dhow_integrator.toml, and core_redraw in the pending list.
+   * - P4
+     - Review of the drawn switching blocks: with the DAC, comparator and level shifters drawn, their estimated wire
+       loads were removed, but each extraction holds only the block's own wiring, so the routes that join the blocks
+       at the channel's top level (the DAC's phases and top-plate drives to the core, out to the comparator, bit and
+       bit_b, the clock and the shifters' outputs) carried no load at all.
+     - moderate
+     - The routes are estimated as capacitors in dhow_modulator and dhow_channel, and in the block benches that join
+       a drawn DAC and core (dac, packet_supply, model_packet, model_charge) and on out in the loop benches, at the
+       values the blocks carried before. With them the dac bench gives a non-overlap of 15.3 ns and a top-plate lead
+       of 33.1 ns at fast (2026-12-24).
+     - Every whole-channel bench, the dac and packet_supply rows and the model's block runs.
