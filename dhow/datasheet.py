@@ -347,7 +347,7 @@ def write(run, name, output):
                                   clock=min(flow["setup_slack_clock_slow_ns"], flow["setup_slack_clock_fast_ns"]),
                                   reset=min(flow["setup_slack_rst_n_slow_ns"], flow["setup_slack_rst_n_fast_ns"]),
                                   hold=min(flow["hold_slack_slow_ns"], flow["hold_slack_fast_ns"])))
-    output.write_text("\n".join(lines) + "\n")
+    output.write_text("\n".join(lines) + "\n", encoding="utf-8")
     print(f"datasheet: wrote {output}", file=sys.stderr)
 
 
@@ -366,7 +366,7 @@ an over-range input disturbs.
 - 0 to 100 nA full scale, 2 %FS after a one-point gain trim at every corner from -40 to 105 C and 3.0 to 3.6 V
 - Off photodiodes held at vcm, so a newly selected one dumps no charge
 - Reference charge drawn once a cycle whatever the bit, so vref droop is a gain error that the trim removes
-- Six-bit static gain trim in steps under 1%
+- Six-bit static gain trim, each step 1/(68.1 + code) of the packet (1.0% at the mid code, 1.5% at code 0)
 - Analog supply 3.0 to 3.6 V, logic rail 1.08 to 1.32 V, clock 1.024 MHz
 
 ```
@@ -426,8 +426,9 @@ the nominal trim step, so the difference also holds the trim weights' own error.
 TEXT_USE = """## Trim
 
 Choose the trim code once for each part at 27 C and 3.3 V. Apply 90 nA, measure the ones density over at least 200
-cycles (or with the residue correction), and move the code by (density/0.9 - 1) times the packet in trim steps; the
-mid code, trim5 alone, is 1% above the nominal packet. Hold the code at every temperature and supply after that.
+cycles (or with the residue correction), and move the code by (density/0.9 - 1) × (68.1 + code), rounded, where
+code is the code of that measurement. The mid code, trim5 alone, is 1% above the nominal packet. Hold the code at
+every temperature and supply after that.
 
 ## Reset
 

@@ -359,3 +359,8 @@ The channel redesigned for simulation cost was reviewed as a changed plan, by re
        values the blocks carried before. With them the dac bench gives a non-overlap of 15.3 ns and a top-plate lead
        of 33.1 ns at fast (2026-12-24).
      - Every whole-channel bench, the dac and packet_supply rows and the model's block runs.
+   * - P5
+     - The datasheet claimed trim steps under 1%, but each is 1/(68.1 + code) of the packet, 1.5% at code 0.
+     - minor
+     - Features and Trim give the step and the code move from P0/LSB = 68.1.
+     - Not tested, page text only.

@@ -13,7 +13,7 @@ an over-range input disturbs.
 - 0 to 100 nA full scale, 2 %FS after a one-point gain trim at every corner from -40 to 105 C and 3.0 to 3.6 V
 - Off photodiodes held at vcm, so a newly selected one dumps no charge
 - Reference charge drawn once a cycle whatever the bit, so vref droop is a gain error that the trim removes
-- Six-bit static gain trim in steps under 1%
+- Six-bit static gain trim, each step 1/(68.1 + code) of the packet (1.0% at the mid code, 1.5% at code 0)
 - Analog supply 3.0 to 3.6 V, logic rail 1.08 to 1.32 V, clock 1.024 MHz
 
 ```
@@ -131,8 +131,9 @@ The spectrum is the record of start phase 0 that the model bench ran at the slow
 ## Trim
 
 Choose the trim code once for each part at 27 C and 3.3 V. Apply 90 nA, measure the ones density over at least 200
-cycles (or with the residue correction), and move the code by (density/0.9 - 1) times the packet in trim steps; the
-mid code, trim5 alone, is 1% above the nominal packet. Hold the code at every temperature and supply after that.
+cycles (or with the residue correction), and move the code by (density/0.9 - 1) × (68.1 + code), rounded, where
+code is the code of that measurement. The mid code, trim5 alone, is 1% above the nominal packet. Hold the code at
+every temperature and supply after that.
 
 ## Reset
 
