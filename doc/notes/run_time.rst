@@ -256,3 +256,52 @@ slow (6.22 s, against 5.14 s), and 841 s at fast. The whole-channel benches of s
 helper's layout runs on the machine beside it. The extracted nets add coupling capacitors between nets, and the
 drawn comparator's kick-back is five times the schematic's; either may cost iterations at the edges, but the
 iteration counts of the two runs were not compared. No cut of the drawn blocks' wiring was tried for its cost.
+
+Estimated routes, and a slower machine
+--------------------------------------
+
+The estimated routes between the drawn blocks (commit f6ad607) were measured in 20-cycle scratch runs of the channel
+bench (the extracted netlists of the CI run of 55b33ae, 50 nA, code 32, one thread, ``rusage all``), with and without
+the route capacitors, two runs side by side on an otherwise idle machine on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - corner
+     - CPU s a cycle
+     - iterations a cycle
+     - ms an iteration
+   * - without the routes (spice/dhow_channel.spice of 3749d53)
+     - typical
+     - 5.18
+     - 2,551
+     - 2.03
+   * - with the routes (55b33ae)
+     - typical
+     - 5.44
+     - 2,631
+     - 2.07
+   * - without the routes
+     - slow
+     - 8.14
+     - 2,695
+     - 3.02
+   * - with the routes
+     - slow
+     - 8.40
+     - 2,674
+     - 3.14
+
+The routes move the iterations a cycle by at most 3%, and the count is that of the earlier records (about 2,600).
+An iteration took 2.1 ms at typical on this machine with one other run beside it. The channel bench of d4d3d2b took
+3.83 s a cycle with CI's other jobs beside it, about 1.5 ms an iteration if its cycle held the same count, which
+that run did not record. The rise below is most likely the machine's, not the circuit's.
+
+The clean-clone CI run of 55b33ae on 2026-12-24, with nothing else on the machine, took 93 minutes of wall time on
+8 cores and 622 minutes of CPU (619 user, 2 system). Its channel bench took 2,054 s at typical (9.51 s a cycle),
+2,851 s at slow (13.2 s) and 2,066 s at fast, 1.7 times the cost of the same deck alone, so CI's eight side-by-side
+jobs also slow each iteration. The benches of signoff/dhow_column.toml, added over corners and samples: trim 14,128 s,
+channel 6,971 s, dark 5,487 s, inl 2,592 s, agreement 2,532 s, model 1,101 s, dark_recovery 397 s and over_range
+396 s. On 2 cores 622 minutes of CPU would need at least 311 minutes, and on this machine's 8 cores CI came within
+27 minutes of the 120 after which it lands nothing.

@@ -327,29 +327,31 @@ takes rst_n only on a rising clk_l edge).
 
 ## Run times
 
-The clean-clone `.ci/run` of commit d4d3d2b on 2026-12-24 took 48 minutes of wall time on 8 cores and 282 minutes
-of CPU (user and system, from `times` at its end), against 30 minutes and 180 minutes. A helper's layout runs shared
-the machine with it. The run of 63a1e10, with the switching blocks still schematics, took 41 minutes and 235
-minutes. Both figures are missed and stand in the pending list (run_time). On a machine with 2 cores 282 minutes of
-CPU would take at least 141 minutes of wall time, past the 120 minutes after which CI lands nothing, so CI does not
-land on such a machine. No CI run pinned to two cores was made.
+The clean-clone `.ci/run` of commit 55b33ae on 2026-12-24 took 93 minutes of wall time on 8 cores and 622 minutes
+of CPU (user and system, from `times` at its end), against 30 minutes and 180 minutes, with nothing else on the
+machine. The run of d4d3d2b, before the estimated routes between the drawn blocks, took 48 minutes and 282 minutes
+on what was most likely a faster machine, since the routes move the iterations a cycle by at most 3%
+(doc/notes/run_time.rst). Both figures are missed and stand in the pending list (run_time). On a machine with 2
+cores 622 minutes of CPU would take at least 311 minutes of wall time, past the 120 minutes after which CI lands
+nothing, so CI does not land on such a machine. No CI run pinned to two cores was made.
 
-The CPU of each bench of signoff/dhow_column.toml, added over its corners and samples, in the run of d4d3d2b:
+The CPU of each bench of signoff/dhow_column.toml, added over its corners and samples, in the run of 55b33ae:
 
 | bench | whole-channel cycles | CPU (s) |
 |---|---|---|
-| trim | 3 x (2 x 26 + 2 x 216) | 6,200 |
-| channel | 3 x 216 | 3,012 |
-| dark | 8 x 80 | 2,539 |
-| agreement | 3 x 48, and six block decks a corner | 1,240 |
-| inl | 6 x 48 | 1,049 |
-| model | six block decks a corner | 572 |
-| over_range | 66, at fast | 195 |
-| dark_recovery | 3 x 13 | 192 |
+| trim | 3 x (2 x 26 + 2 x 216) | 14,128 |
+| channel | 3 x 216 | 6,971 |
+| dark | 8 x 80 | 5,487 |
+| inl | 6 x 48 | 2,592 |
+| agreement | 3 x 48, and six block decks a corner | 2,532 |
+| model | six block decks a corner | 1,101 |
+| dark_recovery | 3 x 13 | 397 |
+| over_range | 66, at fast | 396 |
 
-A whole-channel cycle cost 3.8 s of one thread at typical and 6.2 s at slow (channel bench), against the budget of
-1.9 s, and 3.6 s and 5.1 s before the switching blocks were drawn (doc/notes/run_time.rst). signoff starts its runs in the order of the specification's rows, so the channel and trim runs, the longest,
-start first. The trim command runs its two check runs side by side.
+A whole-channel cycle cost 9.5 s of one thread at typical and 13.2 s at slow in that run (channel bench), and 5.4 s
+and 8.4 s in 20-cycle runs of the same deck with one other run beside it, against the budget of 1.9 s. signoff
+starts its runs in the order of the specification's rows, so the channel and trim runs, the longest, start first.
+The trim command runs its two check runs side by side.
 
 The timestep stall is mended at its cause (doc/notes/timestep_stall.rst), so no run is tried again: a run that stalls
 fails its bench. The whole-channel decks cap the step only at their 20 ns print step, and the stimulus sets
