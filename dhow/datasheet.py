@@ -99,6 +99,14 @@ def cell(values, row, corner, logs=None):
     return f"{figures[plain]:+.1f} ({figures[corrected]:+.2f})"
 
 
+def trim_step_text():
+    """The design step of the trim, in the words of Features and Trim: P0/LSB and one code's step at codes 32 and 0."""
+    from dhow.trim import MID_CODE, packet_in_steps
+
+    return {"main_steps": f"{packet_in_steps(0):.1f}", "mid_step_pct": f"{100 / packet_in_steps(MID_CODE):.1f}",
+            "zero_step_pct": f"{100 / packet_in_steps(0):.1f}"}
+
+
 def model_against_trim(model, trim):
     """[(current, transistors, model)]: corrected densities of the trim checks, and the model's (x - q)/P at the code.
 
@@ -267,7 +275,8 @@ def write(run, name, output):
     spectrum_plot(read_record(spec / "model" / worst / "records.csv"), doc / "datasheet_spectrum.png")
 
     # Write the characteristics
-    lines = [TEXT_HEAD.format(name=name)]
+    steps = trim_step_text()
+    lines = [TEXT_HEAD.format(name=name, **steps)]
     lines.append("| characteristic | unit | limit | " + " | ".join(CORNERS) + " | source |")
     lines.append("|---|---|---|---|---|---|---|")
     for row, text, unit, limit, source in ROWS:
@@ -331,7 +340,7 @@ def write(run, name, output):
     dark = corner_logs(spec, "dark_recovery")
     over = read_figures(spec / "over_range" / "fast" / "command.log")
     start_valid = over["start_codes_valid"]
-    lines.append(TEXT_USE.format(
+    lines.append(TEXT_USE.format(**steps,
         startup=significant(max(bias.values())), startup_corner=max(bias, key=bias.get),
         offset=significant(min(dark[corner]["vin_offset_v"] for corner in CORNERS)),
         offset_max=significant(max(dark[corner]["vin_offset_v"] for corner in CORNERS)),
@@ -366,7 +375,7 @@ an over-range input disturbs.
 - 0 to 100 nA full scale, 2 %FS after a one-point gain trim at every corner from -40 to 105 C and 3.0 to 3.6 V
 - Off photodiodes held at vcm, so a newly selected one dumps no charge
 - Reference charge drawn once a cycle whatever the bit, so vref droop is a gain error that the trim removes
-- Six-bit static gain trim, each step 1/(68.1 + code) of the packet (1.0% at the mid code, 1.5% at code 0)
+- Six-bit static gain trim, each step 1/({main_steps} + code) of the packet ({mid_step_pct}% at the mid code, {zero_step_pct}% at code 0)
 - Analog supply 3.0 to 3.6 V, logic rail 1.08 to 1.32 V, clock 1.024 MHz
 
 ```
@@ -426,9 +435,9 @@ the nominal trim step, so the difference also holds the trim weights' own error.
 TEXT_USE = """## Trim
 
 Choose the trim code once for each part at 27 C and 3.3 V. Apply 90 nA, measure the ones density over at least 200
-cycles (or with the residue correction), and move the code by (density/0.9 - 1) × (68.1 + code), rounded, where
-code is the code of that measurement. The mid code, trim5 alone, is 1% above the nominal packet. Hold the code at
-every temperature and supply after that.
+cycles (or with the residue correction), and move the code by (density/0.9 - 1) × ({main_steps} + code), rounded,
+where code is the code of that measurement and {main_steps} is the designed main packet in trim steps. The mid code,
+trim5 alone, is 1% above the nominal packet. Hold the code at every temperature and supply after that.
 
 ## Reset
 

@@ -4,7 +4,8 @@ import pytest
 
 import numpy as np
 
-from dhow.datasheet import DatasheetError, cell, model_against_trim, read_columns, read_drawn_area, read_figures, read_record, read_values, significant
+from dhow.datasheet import (DatasheetError, TEXT_HEAD, TEXT_USE, cell, model_against_trim, read_columns, read_drawn_area,
+                            read_figures, read_record, read_values, significant, trim_step_text)
 
 CASES = "tests/cases/datasheet"
 
@@ -70,6 +71,15 @@ def test_model_packet_follows_the_trim_code():
     assert rows[0][2] == pytest.approx(0.099) and rows[1][2] == pytest.approx(0.899)
     rows = model_against_trim(model, {"code": 42, "density_corrected_10na": 0.1, "density_corrected_90na": 0.9})
     assert rows[1][2] == pytest.approx(0.899 * 100.08 / 110.08, rel=1e-3)
+
+
+def test_trim_step_text_follows_the_design_step():
+    # 55.96 fF main packet over 0.822 fF a code: 1/68.08 at code 0 and 1/100.08 at the mid code
+    steps = trim_step_text()
+    assert steps == {"main_steps": "68.1", "mid_step_pct": "1.0", "zero_step_pct": "1.5"}
+    assert "each step 1/(68.1 + code) of the packet (1.0% at the mid code, 1.5% at code 0)" in TEXT_HEAD.format(
+        name="run", **steps)
+    assert "(density/0.9 - 1) × (68.1 + code), rounded" in TEXT_USE.split("## Reset")[0].format(**steps)
 
 
 def test_columns_of_a_wrdata_file(tmp_path):

@@ -131,9 +131,9 @@ The spectrum is the record of start phase 0 that the model bench ran at the slow
 ## Trim
 
 Choose the trim code once for each part at 27 C and 3.3 V. Apply 90 nA, measure the ones density over at least 200
-cycles (or with the residue correction), and move the code by (density/0.9 - 1) × (68.1 + code), rounded, where
-code is the code of that measurement. The mid code, trim5 alone, is 1% above the nominal packet. Hold the code at
-every temperature and supply after that.
+cycles (or with the residue correction), and move the code by (density/0.9 - 1) × (68.1 + code), rounded,
+where code is the code of that measurement and 68.1 is the designed main packet in trim steps. The mid code,
+trim5 alone, is 1% above the nominal packet. Hold the code at every temperature and supply after that.
 
 ## Reset
 
