@@ -31,7 +31,8 @@ ROWS = [
 ]
 SOURCES = {
     "extracted": "transistors, with the integrator core, the DAC, the comparator and the level shifters extracted from "
-                 "their layouts and the mux and the bias as schematics with estimated wire loads",
+                 "their layouts, the routes between them estimated as capacitors, and the mux and the bias as "
+                 "schematics with estimated wire loads",
     "schematic": "transistors, schematic with estimated wire loads",
     "model": "the bit-true model fitted to block runs at that corner (drawn blocks extracted)",
     "model and extracted": "the model against a transistor run with the drawn blocks extracted",

@@ -1,6 +1,6 @@
 # dhow-column datasheet
 
-<!-- Written by `make datasheet` (dhow/datasheet.py) from the clean-clone CI run of commit d4d3d2b on 2026-12-24. Do not edit by hand. -->
+<!-- Written by `make datasheet` (dhow/datasheet.py) from the clean-clone CI run of commit 55b33ae on 2026-12-24. Do not edit by hand. -->
 
 dhow-column converts the photocurrent of one of four photodiodes into a bitstream and then into 13-bit codes at
 16 kS/s. A guarded 4:1 multiplexer connects the selected photodiode to the virtual ground of a switched-capacitor
@@ -56,24 +56,24 @@ an over-range input disturbs.
 
 | characteristic | unit | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|---|
-| ones-density error at 50 nA, mid trim code | %FS | at most 7 | -0.5 (-0.49) | -4.0 (-4.32) | +4.0 (+4.04) | extracted |
-| ones-density error at 10 nA after trim | %FS | at most 2 | +0.0 (+0.05) | +0.0 (+0.08) | +0.0 (+0.04) | extracted |
-| ones-density error at 90 nA after trim | %FS | at most 2 | +0.0 (-0.12) | +0.0 (+0.04) | +0.0 (-0.13) | extracted |
-| INL, six currents from 5 to 95 nA | %FS | at most 1 | 0.0862 |  |  | extracted |
-| error at 2 nA, three channels off at 100 nA | %FS | at most 1 | 0.00929 | 0.162 | 0.163 | extracted |
-| analog supply current | uA | at most 60 | 34.6 |  |  | extracted |
+| ones-density error at 50 nA, mid trim code | %FS | at most 7 | -0.5 (-0.47) | -4.0 (-4.30) | +4.0 (+4.08) | extracted |
+| ones-density error at 10 nA after trim | %FS | at most 2 | +0.0 (+0.06) | +0.0 (+0.08) | +0.0 (+0.05) | extracted |
+| ones-density error at 90 nA after trim | %FS | at most 2 | +0.0 (-0.08) | +0.0 (+0.07) | +0.0 (-0.08) | extracted |
+| INL, six currents from 5 to 95 nA | %FS | at most 1 | 0.0867 |  |  | extracted |
+| error at 2 nA, three channels off at 100 nA | %FS | at most 1 | 0.00808 | 0.161 | 0.164 | extracted |
+| analog supply current | uA | at most 60 | 34.7 |  |  | extracted |
 | OTA loop gain, smallest of four switch states | dB | at least 55 | 70.9 | 71.3 | 70.1 | extracted |
-| phase margin, smallest of four switch states | deg | at least 60 | 77.4 | 77.2 | 77.2 | extracted |
+| phase margin, smallest of four switch states | deg | at least 60 | 77.5 | 77.3 | 77.2 | extracted |
 | bias start-up from a 10 us ramp | us | at most 20 | 5.74 | 7 | 5.53 | schematic |
 | decisions out of range after a channel change | cycles | at most 2 | 0 | 0 | 0 | extracted |
-| SNDR, -3 dBFS at 1.05 kHz after sinc2, 8 kHz band | dB | at least 48 | 54.6 | 53.6 | 55 | model |
-| model against transistors at 50 nA | %FS | at most 1 | 0.105 | 0.0836 | 0.223 | model and extracted |
+| SNDR, -3 dBFS at 1.05 kHz after sinc2, 8 kHz band | dB | at least 48 | 54.6 | 53.9 | 55.2 | model |
+| model against transistors at 50 nA | %FS | at most 1 | 0.145 | 0.107 | 0.251 | model and extracted |
 
 An error row gives the signed error of the plain count over the counted cycles and, in parentheses, that of
 the residue-corrected density of the same run. The plain count of 200 cycles moves in steps of 0.5 %FS, so the
-corrected figure shows where inside that step the channel lies. Every figure comes from the clean-clone CI run of commit d4d3d2b on 2026-12-24.
+corrected figure shows where inside that step the channel lies. Every figure comes from the clean-clone CI run of commit 55b33ae on 2026-12-24.
 
-The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 105 C, bcs passives). A figure marked extracted comes from transistors, with the integrator core, the DAC, the comparator and the level shifters extracted from their layouts and the mux and the bias as schematics with estimated wire loads. A figure marked schematic comes from transistors, schematic with estimated wire loads. A figure marked model comes from the bit-true model fitted to block runs at that corner (drawn blocks extracted). A figure marked model and extracted comes from the model against a transistor run with the drawn blocks extracted.
+The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 105 C, bcs passives). A figure marked extracted comes from transistors, with the integrator core, the DAC, the comparator and the level shifters extracted from their layouts, the routes between them estimated as capacitors, and the mux and the bias as schematics with estimated wire loads. A figure marked schematic comes from transistors, schematic with estimated wire loads. A figure marked model comes from the bit-true model fitted to block runs at that corner (drawn blocks extracted). A figure marked model and extracted comes from the model against a transistor run with the drawn blocks extracted.
 
 ![integrator loop gain and phase](datasheet_loop.png)
 
@@ -90,16 +90,16 @@ The model is fitted at each corner to block runs of the integrator, the DAC, the
 | figure | unit | typical | slow | fast |
 |---|---|---|---|---|
 | OTA gain in reset | dB | 78.5 | 78.5 | 78.3 |
-| loop crossover in p2 with a one | MHz | 8.79 | 8.19 | 9.64 |
-| slew rate of out | V/us | 82.9 | 79.2 | 74 |
+| loop crossover in p2 with a one | MHz | 8.71 | 8.11 | 9.54 |
+| slew rate of out | V/us | 80.1 | 76.9 | 70.5 |
 | packet at mid code | IFS*T | 1.01 | 1.1 | 0.929 |
-| offset charge a cycle | IFS*T | -3.58e-05 | -2.86e-05 | -5.73e-06 |
-| Cint | fF | 279 | 302 | 257 |
+| offset charge a cycle | IFS*T | -3.41e-05 | -2.66e-05 | -4.7e-06 |
+| Cint | fF | 280 | 303 | 257 |
 | lowest out, open loop | V | 0.319 | 0.253 | 0.427 |
 | highest out, open loop | V | 3.05 | 2.82 | 3.26 |
 | comparator offset | mV | 0.0501 | 0.0501 | 0.0501 |
-| kT/C charge a cycle, estimate from .noise | fC | 0.0455 | 0.0405 | 0.0507 |
-| SNDR of the bit-true model | dB | 54.6 | 53.6 | 55 |
+| kT/C charge a cycle, estimate from .noise | fC | 0.0456 | 0.0405 | 0.0507 |
+| SNDR of the bit-true model | dB | 54.6 | 53.9 | 55.2 |
 
 The model against the transistors at 10 and 90 nA, from the trim checks of the same run (residue-corrected
 densities, 200 counted cycles). The model is fitted at the mid code, and its packet is scaled to the checked code by
@@ -107,12 +107,12 @@ the nominal trim step, so the difference also holds the trim weights' own error.
 
 | corner | trim code | current | transistors | model | difference (%FS) |
 |---|---|---|---|---|---|
-| typical | 31 | 10 nA | 0.1005 | 0.0998 | -0.07 |
-| typical | 31 | 90 nA | 0.8988 | 0.8980 | -0.08 |
-| slow | 23 | 10 nA | 0.1008 | 0.1003 | -0.05 |
-| slow | 23 | 90 nA | 0.9004 | 0.9021 | +0.17 |
-| fast | 40 | 10 nA | 0.1004 | 0.0997 | -0.07 |
-| fast | 40 | 90 nA | 0.8987 | 0.8972 | -0.15 |
+| typical | 31 | 10 nA | 0.1006 | 0.0998 | -0.08 |
+| typical | 31 | 90 nA | 0.8992 | 0.8977 | -0.15 |
+| slow | 23 | 10 nA | 0.1008 | 0.1002 | -0.06 |
+| slow | 23 | 90 nA | 0.9007 | 0.9019 | +0.12 |
+| fast | 40 | 10 nA | 0.1005 | 0.0997 | -0.08 |
+| fast | 40 | 90 nA | 0.8992 | 0.8973 | -0.19 |
 
 Budget at the slow corner, input-referred in the 8 kHz band:
 
@@ -122,11 +122,11 @@ Budget at the slow corner, input-referred in the 8 kHz band:
 - photodiode thermal noise: 0.0203 pA rms in 8 kHz (model, 4kTG with G from the bench photodiode)
 - integrator leakage from finite gain: 0.126 pA rms in 8 kHz (model, the NTF floor (1 - p)^2 at the fitted leakage factor)
 - clock jitter of 50 ps rms: 0.32 pA rms in 8 kHz (model, jitter assumed)
-- total 50.2 pA rms, allowing 53.9 dB; bit-true model 53.6 dB
+- total 50.2 pA rms, allowing 53.9 dB; bit-true model 53.9 dB
 
 ![SNDR spectrum](datasheet_spectrum.png)
 
-The spectrum is the record of start phase 0 that the model bench ran at the slow corner for its SNDR (53.6 dB for this record alone), with its noise and its leakage along the swing.
+The spectrum is the record of start phase 0 that the model bench ran at the slow corner for its SNDR (53.8 dB for this record alone), with its noise and its leakage along the swing.
 
 ## Trim
 
@@ -163,7 +163,7 @@ fast corner with a 20-cycle clock gap and returns to 50 nA without rst:
   are flagged valid. Treat the valid codes just before a 4096 as possibly over range.
 - After the input returns, out takes 16 cycles to come back, and the 3 codes that hold
   them are flagged invalid (0 valid), because each comes within two codes after a 4096.
-- Out peaks at 3.81 V to vss and avdd - vin at 3.84 V, above the 3.3 V gate rating that the
+- Out peaks at 3.8 V to vss and avdd - vin at 3.85 V, above the 3.3 V gate rating that the
   kit's process specification gives for its thick-oxide devices. Keep over-range inputs and clock gaps short.
 
 The bit-true model, railed at 150 nA and returned to 50 nA, comes back within one packet of vcm in at most
