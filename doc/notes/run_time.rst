@@ -299,9 +299,10 @@ An iteration took 2.1 ms at typical on this machine with one other run beside it
 that run did not record. The rise below is most likely the machine's, not the circuit's.
 
 The clean-clone CI run of 55b33ae on 2026-12-24, with nothing else on the machine, took 93 minutes of wall time on
-8 cores and 622 minutes of CPU (619 user, 2 system). Its channel bench took 2,054 s at typical (9.51 s a cycle),
-2,851 s at slow (13.2 s) and 2,066 s at fast, 1.7 times the cost of the same deck alone, so CI's eight side-by-side
-jobs also slow each iteration. The benches of signoff/dhow_column.toml, added over corners and samples: trim 14,128 s,
+8 cores and 622 minutes of CPU (619 user, 2 system), with a load average near 11 when read twice during the run. Its
+channel bench took 2,066 s at typical (9.56 s a cycle), 2,851 s at slow (13.2 s) and 2,054 s at fast, 1.6 to 1.8
+times the cost a cycle of the 20-cycle runs. CI's runs did not count their iterations, so how much of that is the
+load and how much the longer run is not known. The benches of signoff/dhow_column.toml, added over corners and samples: trim 14,128 s,
 channel 6,971 s, dark 5,487 s, inl 2,592 s, agreement 2,532 s, model 1,101 s, dark_recovery 397 s and over_range
 396 s. On 2 cores 622 minutes of CPU would need at least 311 minutes, and on this machine's 8 cores CI came within
 27 minutes of the 120 after which it lands nothing.

@@ -11,8 +11,9 @@ Two techniques set the channel apart. Every photodiode that is off is held at vc
 newly selected one is already at the virtual-ground voltage and the off select switches see only the OTA offset.
 The DAC's bottom plates alone see vref, and its top plates fire every cycle, into vin on a one and back into vcm on a
 zero, so vref delivers one packet per cycle whatever the bit. At the end of each phase the top plates open about 30 ns
-before the bottom plates, so no bottom-plate switch's charge reaches vin and the packet holds within 0.006% from 3.0
-to 3.6 V (packet_supply bench with vin held by a probe, typical, extracted core, CI run of decc3c1 on 2026-12-23).
+before the bottom plates, so no bottom-plate switch's charge reaches vin and the packet holds within 0.04% from 3.0
+to 3.6 V (packet_supply bench with vin held by a probe, typical, extracted core and DAC with their routes estimated,
+CI run of 55b33ae on 2026-12-24).
 In the whole channel the error at 90 nA still moves by about 0.2 %FS across the supply
 (doc/notes/bottom_plate_order.rst).
 
@@ -27,21 +28,20 @@ In the whole channel the error at 90 nA still moves by about 0.2 %FS across the 
 ## Results
 
 Every row not yet met or built stands in `signoff/pending`, which `make test` prints. The figures below come from
-the `signoff run` that `.ci/run` made on a clean clone of commit d4d3d2b on 2026-12-24, which ended SIGNOFF PASS on
+the `signoff run` that `.ci/run` made on a clean clone of commit 55b33ae on 2026-12-24, which ended SIGNOFF PASS on
 every configuration. Every bench simulated the extracted integrator core, DAC, comparator and level shifters, with
-the mux and the bias as schematics with estimated wire loads. The commits after d4d3d2b change docs, layout and
-measurement helpers that were moved into shared files (the GDS of every block compared equal record by record, and
-the unit tests pass), and the matched OTA rows that were tried and taken out again. The worst corner is given where
-a row holds at every corner.
+the routes between them estimated as capacitors and the mux and the bias as schematics with estimated wire loads.
+The commits after 55b33ae change docs, the datasheet's words and their unit test, and no circuit. The worst corner is
+given where a row holds at every corner.
 
 | row | limit | result | corner |
 |---|---|---|---|
 | ones-density error at 50 nA, mid trim code | at most 1.5 %FS at typical | 0.5 %FS (density 0.495) | typical |
 | ones-density error at 50 nA, untrimmed | at most 7 %FS | 4.0 %FS (-4.0 at slow, +4.0 at fast) | slow and fast |
-| analog supply current | at most 60 uA at typical | 34.6 uA (24.0 uA at slow, 49.4 uA at fast) | typical |
-| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.086 %FS (offset 0.110 %FS, gain -1.35%) | typical |
-| error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.163 %FS | fast |
-| the same over five mismatch samples | at most 1 %FS | 0.034 %FS | typical, sample 1 |
+| analog supply current | at most 60 uA at typical | 34.7 uA (24.1 uA at slow, 49.5 uA at fast) | typical |
+| INL over six currents from 5 to 95 nA, residue-corrected | at most 1 %FS | 0.087 %FS (offset 0.112 %FS, gain -1.30%) | typical |
+| error at 2 nA, three channels off at 100 nA, residue-corrected | at most 1 %FS | 0.164 %FS | fast |
+| the same over five mismatch samples | at most 1 %FS | 0.033 %FS | typical, sample 1 |
 | error at 10 nA after trim | at most 2 %FS | 0 %FS at every corner | every corner |
 | error at 90 nA after trim | at most 2 %FS | 0 %FS at every corner | every corner |
 | OTA loop gain, smallest of four switch states, channel loads, double injection | at least 55 dB | 70.1 dB (p2 with a one) | fast |
@@ -49,10 +49,10 @@ a row holds at every corner.
 | bias start-up from a 10 us ramp or a settled supply | at most 20 us | 7.0 us | slow |
 | integrator recovery after a channel change from a dark channel at its rail (own row) | at most 2 cycles | 0 cycles at every corner, vin 2.11 to 2.45 V from vcm at the change | every corner |
 | top plates open before the bottom plates (own row) | at least 1 ns | 33.1 ns | fast |
-| packet shift from 3.0 to 3.6 V, held vin (own row) | at most 0.2% | 0.016% | typical |
+| packet shift from 3.0 to 3.6 V, held vin (own row) | at most 0.2% | 0.039% | typical |
 | valid codes after a 150 nA over-range with a clock gap (own row) | none | none of 3 disturbed codes | fast |
-| SNDR after sinc2, -3 dBFS at 1.05 kHz, four start phases (model) | at least 48 dB | 53.6 dB (54.6 at typical, 55.0 at fast) | slow |
-| model against the transistors at 50 nA, residue-corrected | at most 1 %FS | 0.223 %FS (model 0.5383, transistors 0.5405) | fast |
+| SNDR after sinc2, -3 dBFS at 1.05 kHz, four start phases (model) | at least 48 dB | 53.9 dB (54.6 at typical, 55.2 at fast) | slow |
+| model against the transistors at 50 nA, residue-corrected | at most 1 %FS | 0.251 %FS (model 0.5383, transistors 0.5408) | fast |
 | decimator codes and flags that differ from the model's | none | none, 25 cases | |
 | decimator output bits unknown after reset, from the first clk_l edge after rst_n falls | none | none | |
 | flow violations, unannotated nets, unconstrained endpoints, slew, capacitance and fanout violators | none | none | |
@@ -64,13 +64,13 @@ the agreement row sees a packet or offset error, and the datasheet prints the mo
 and 90 nA. doc/datasheet.md and its plots were written by `make datasheet` from the same CI run.
 
 The trim code chosen at 27 C and 3.3 V was 31 at typical, 23 at slow and 40 at fast. With 200 counted cycles the
-plain count moves in steps of 0.5 %FS. The residue-corrected errors at 10 and 90 nA are +0.052 and -0.123 %FS at
-typical, +0.076 and +0.036 %FS at slow and +0.039 and -0.128 %FS at fast. The drawn core's bounding box is
+plain count moves in steps of 0.5 %FS. The residue-corrected errors at 10 and 90 nA are +0.058 and -0.079 %FS at
+typical, +0.080 and +0.070 %FS at slow and +0.045 and -0.080 %FS at fast. The drawn core's bounding box is
 24,503 um2, and it passed DRC with no error and LVS with a match.
 
-The channel bench also prints the integrator output at the first counted decision (1.109 V at typical, 1.369 V at
-slow, 1.222 V at fast), its range over the counted cycles (1.015 V at fast to 1.632 V at slow) and the gap from p2
-falling to the strobe (19.7 ns at typical to 20.0 ns at fast). In the dark_recovery bench sel0_l follows sel within
+The channel bench also prints the integrator output at the first counted decision (1.110 V at typical, 1.370 V at
+slow, 1.223 V at fast), its range over the counted cycles (1.016 V at fast to 1.631 V at slow) and the gap from p2
+falling to the strobe (19.8 ns at typical to 20.1 ns at fast). In the dark_recovery bench sel0_l follows sel within
 2.7 ns at every corner.
 
 Crossings of the corners (ff at 105 C and 3.0 V, ss at -40 C and 3.6 V, ss transistors with bcs passives, ff with wcs)
@@ -86,15 +86,15 @@ Four blocks are drawn in Magic from the kit's device generators, each by a short
 of signoff/dhow_column.toml simulates their extracted netlists. The mux and the bias are still schematics with
 estimated wire loads. Each drawn block has a configuration of its own, which judges its DRC, LVS, extraction and
 one row on the block alone at the three corners. The figures below are extracted, from the clean-clone CI run of
-d4d3d2b on 2026-12-24. The routes that will join the blocks at the channel's top level are not drawn, so they are
+55b33ae on 2026-12-24. The routes that will join the blocks at the channel's top level are not drawn, so they are
 estimated as capacitors in spice/dhow_channel.spice and in the benches that join a drawn DAC and core.
 
 | block | script | area (um2) | own row | result (worst corner) |
 |---|---|---|---|---|
-| dhow_integrator | layout/dhow_integrator.tcl | 24,503 | core loop gain and margin in four switch states | 70.4 dB (fast), 76.5 deg (slow) |
+| dhow_integrator | layout/dhow_integrator.tcl | 24,503 | core loop gain and margin in four switch states | 70.4 dB (fast), 76.6 deg (slow) |
 | dhow_comparator | layout/dhow_comparator.tcl | 1,743 | decision time with 1 mV in, at most 50 ns | 7.7 ns (slow) |
 | dhow_level_shifter | layout/dhow_level_shifter.tcl | 378 | delay at most 20 ns | 1.6 ns (slow) |
-| dhow_dac | layout/dhow_dac.tcl | 6,212 | non-overlap at least 5 ns | 15.2 ns (fast) |
+| dhow_dac | layout/dhow_dac.tcl | 6,212 | non-overlap at least 5 ns | 15.3 ns (fast) |
 
 The integrator core holds the OTA, its switches and the capacitor array. The input pair is interdigitated ABBA,
 the tail and reference mirror are common-centroid, and the array holds Cint, the main packet and the six trim
@@ -231,8 +231,9 @@ An input above full scale rails out at avdd, and every decision is a one, so eac
 over-range reads 4096 and is flagged invalid. The two codes that hold its start are clipped below 4096 (up to 4095)
 and are flagged valid, so treat the valid codes just before a 4096 as possibly over range. In the over_range bench
 (fast, 150 nA with a 20-cycle clock gap, back to 50 nA without rst) out takes 16 cycles to come back, and the three
-codes that hold them are all flagged. Out then peaks at 3.81 V and avdd - vin at 3.84 V, above the 3.3 V gate rating
-of the kit's thick-oxide devices (over_range_rating in the pending list; doc/notes/over_range.rst).
+codes that hold them are all flagged. Out then peaks at 3.80 V and avdd - vin at 3.85 V (CI run of 55b33ae,
+extracted), above the 3.3 V gate rating of the kit's thick-oxide devices (over_range_rating in the pending list;
+doc/notes/over_range.rst).
 
 ## Model
 
@@ -348,10 +349,10 @@ The CPU of each bench of signoff/dhow_column.toml, added over its corners and sa
 | dark_recovery | 3 x 13 | 397 |
 | over_range | 66, at fast | 396 |
 
-A whole-channel cycle cost 9.5 s of one thread at typical and 13.2 s at slow in that run (channel bench), and 5.4 s
-and 8.4 s in 20-cycle runs of the same deck with one other run beside it, against the budget of 1.9 s. signoff
-starts its runs in the order of the specification's rows, so the channel and trim runs, the longest, start first.
-The trim command runs its two check runs side by side.
+A whole-channel cycle cost 9.6 s of one thread at typical and 13.2 s at slow in that run (channel bench), and 5.4 s
+and 8.4 s in 20-cycle scratch runs of the same extracted deck on 2026-12-24 with one other run beside it, against
+the budget of 1.9 s. signoff starts its runs in the order of the specification's rows, so the channel and trim runs,
+the longest, start first. The trim command runs its two check runs side by side.
 
 The timestep stall is mended at its cause (doc/notes/timestep_stall.rst), so no run is tried again: a run that stalls
 fails its bench. The whole-channel decks cap the step only at their 20 ns print step, and the stimulus sets
